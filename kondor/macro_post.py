@@ -1,0 +1,142 @@
+# ============================================================================
+# macro_post.py    figures of the macro bench from its run
+# ============================================================================
+"""Reads the macro bench's log and waveforms in $SIGNOFF_DIR and prints figures.
+
+Access time is CLK at 50% to Q15 at 50% on every march read that moves Q15,
+and the slowest one is reported with its stage delays. Energy is taken from
+the macro's own supply over each march cycle and averaged over reads and
+writes separately before the two are averaged. Leakage is the mean supply
+current over the last 50 ns of the idle tail, shared over 256 bits.
+"""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from kondor import rule, waves
+
+BITS = 256
+TAIL = 50e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def logged(log, name):
+    """The last integer printed by the checker as 'name = value'."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(-?\d+)\s*$", log)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return int(found[-1])
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level in one direction, by linear interpolation."""
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1]) if rising is None else (
+        np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:]))
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def first_after(times, start, stop):
+    inside = times[(times > start) & (times < stop)]
+    return inside[0] if inside.size else None
+
+
+def access_times(trace, vdd):
+    t, clk, q = trace["time"], trace["v(clk)"], trace["v(q15)"]
+    edges = crossings(t, clk, vdd / 2, rising=True)
+    march, wen, cen = (np.interp(edges, t, trace[name]) > vdd / 2 for name in ("v(march)", "v(wen_m)", "v(cen_m)"))
+    q_moves = crossings(t, q, vdd / 2, rising=None)
+    reads = []
+    for edge, in_march, is_read, idle in zip(edges, march, wen, cen):
+        if in_march and is_read and not idle:
+            moved = first_after(q_moves, edge, edge + 20e-9)
+            if moved is not None:
+                reads.append((moved - edge, edge))
+    if not reads:
+        raise BenchError("no march read moved Q15, so no access time was measured")
+    return reads, edges, march, wen, cen
+
+
+def stage_delays(trace, vdd, edge):
+    """Stage delays of the read that starts at edge, each from the previous stage."""
+    t = trace["time"]
+    stop = edge + 20e-9
+    points = [("clk", edge)]
+    for label, name, level, rising in (("clkg", "v(xmacro.clkg)", 0.5, True),
+                                       ("pulse", "v(xmacro.pulse)", 0.5, True),
+                                       ("rwl", "v(xmacro.rwl15)", 0.9, True),
+                                       ("rbl", "v(xmacro.rbl15)", 0.6, False),
+                                       ("q", "v(q15)", 0.5, None)):
+        found = first_after(crossings(t, trace[name], level * vdd, rising), points[-1][1] if label != "q" else edge, stop)
+        if found is None:
+            return {}
+        points.append((label, found))
+    return {f"t_{label}_ns": (when - before) * 1e9 for (_, before), (label, when) in zip(points, points[1:])}
+
+
+def energies(trace, edges, march, wen, cen):
+    t = trace["time"]
+    power = -trace["i(vmacro)"] * trace["v(vddm)"]
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(t))))
+    energy = np.diff(np.interp(edges, t, cumulative))
+    used = march[:-1] & ~cen[:-1]
+    reads, writes = energy[used & wen[:-1]], energy[used & ~wen[:-1]]
+    if not reads.size or not writes.size:
+        raise BenchError("the march window holds no read or no write cycle")
+    return reads.mean(), writes.mean()
+
+
+def leakage(trace):
+    t, current = trace["time"], -trace["i(vmacro)"]
+    window = t >= t[-1] - TAIL
+    if window.sum() < 2:
+        raise BenchError("the idle tail holds too few points")
+    return np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = (folder / "run.log").read_text(errors="replace")
+    trace = waves.read(folder / "macro_waves.txt")
+
+    code, cal_fail, sweep_map = (logged(log, name) for name in ("code", "cal_fail", "sweep_map"))
+    print(f"code_error = {rule.code_error(sweep_map, code, cal_fail)}")
+
+    reads, edges, march, wen, cen = access_times(trace, vdd)
+    slowest, edge = max(reads)
+    print(f"t_access_ns = {slowest * 1e9:.4f}")
+    print(f"access_reads = {len(reads)}")
+    # stages of the slowest read of row 15, the only word line saved
+    for _, start in sorted(reads, reverse=True):
+        stages = stage_delays(trace, vdd, start)
+        if stages:
+            break
+    for name, value in stages.items():
+        print(f"{name} = {value:.4f}")
+
+    read_energy, write_energy = energies(trace, edges, march, wen, cen)
+    print(f"e_read_pj = {read_energy * 1e12:.4f}")
+    print(f"e_write_pj = {write_energy * 1e12:.4f}")
+    print(f"e_access_pj = {(read_energy + write_energy) / 2 * 1e12:.4f}")
+    print(f"leak_na_per_bit = {leakage(trace) / BITS * 1e9:.4f}")
+
+    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+    if not cpu:
+        raise BenchError("the run printed no analysis time")
+    print(f"cpu_s = {float(cpu[-1]):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"macro_post: {error}")

@@ -1,0 +1,250 @@
+// ============================================================================
+// kb_bench_top.sv    calibration logic and march checker for d_cosim
+// ============================================================================
+//
+// d_cosim takes one input and one output vector, and its node lists run
+// from the most significant bit down: [q15 .. q0 rst_n clk] and
+// [done march .. cen].
+//
+//   din    signal      dout   signal
+//   0      clk         0      m_cen
+//   1      rst_n       1      m_wen
+//   17:2   m_q[15:0]   5:2    m_a[3:0]
+//                      21:6   m_d[15:0]
+//                      24:22  m_code[2:0]
+//                      25     busy
+//                      26     cal_fail
+//                      27     march
+//                      28     done
+
+`timescale 1ns/1ps
+
+module kb_bench_top #(
+    parameter int CYCLE_CAP = 160
+) (
+    input  wire  [17:0] din,
+    output logic [28:0] dout
+);
+
+    localparam int MARCH_STEPS = 80;
+    localparam int READS       = 32;
+    localparam int BITS_READ   = READS * 16;
+
+    typedef enum logic [1:0] {
+        BENCH_CAL,
+        BENCH_MARCH,
+        BENCH_SWEEP
+    } bench_t;
+
+    // ------------------------------------------------------------------------
+    // Bridges and state machine
+    // ------------------------------------------------------------------------
+
+    logic        clk, rst_n;
+    logic [15:0] m_q;
+
+    assign clk   = din[0];
+    assign rst_n = din[1];
+    assign m_q   = din[17:2];
+
+    logic        u_cen, u_wen, sweep_req;
+    logic [3:0]  u_a;
+    logic [15:0] u_d, u_q;
+    logic        m_cen, m_wen, busy, cal_fail;
+    logic [3:0]  m_a;
+    logic [15:0] m_d;
+    logic [2:0]  m_code;
+    logic [7:0]  sweep_map;
+    logic        march, done;
+
+    kb_cal_fsm fsm (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .u_cen     (u_cen),
+        .u_wen     (u_wen),
+        .u_a       (u_a),
+        .u_d       (u_d),
+        .sweep_req (sweep_req),
+        .m_q       (m_q),
+        .m_cen     (m_cen),
+        .m_wen     (m_wen),
+        .m_a       (m_a),
+        .m_d       (m_d),
+        .m_code    (m_code),
+        .u_q       (u_q),
+        .busy      (busy),
+        .cal_fail  (cal_fail),
+        .sweep_map (sweep_map)
+    );
+
+    assign dout = {done, march, cal_fail, busy, m_code, m_d, m_a, m_wen, m_cen};
+
+    // ------------------------------------------------------------------------
+    // March sequence
+    // ------------------------------------------------------------------------
+    // Checkerboard to all words, then up: read and write the inverse, then
+    // down: read the inverse and write the checkerboard back. Two words that
+    // share a row fail on the up pass.
+
+    function automatic logic [15:0] checkerboard(input logic [3:0] word);
+        return word[0] ? 16'h5555 : 16'hAAAA;
+    endfunction
+
+    function automatic int unsigned bit_misses(input logic [15:0] seen, input logic [15:0] want);
+        int unsigned count;
+        count = 0;
+        for (int b = 0; b < 16; b++)
+            if (seen[b] !== want[b])
+                count++;
+        return count;
+    endfunction
+
+    bench_t      state;
+    logic [6:0]  step;
+    logic        pipe1_read, pipe2_read;
+    logic [15:0] pipe1_want, pipe2_want;
+
+    logic [6:0]  pass_step;
+    logic [3:0]  march_word;
+    logic        march_read;
+    logic [15:0] march_data;
+
+    always @* begin
+        march_read = 1'b0;
+        pass_step  = '0;
+        if (step < 7'd16) begin
+            march_word = step[3:0];
+            march_data = checkerboard(march_word);
+        end else if (step < 7'd48) begin
+            pass_step  = step - 7'd16;
+            march_word = pass_step[4:1];
+            march_read = !pass_step[0];
+            march_data = march_read ? checkerboard(march_word) : ~checkerboard(march_word);
+        end else begin
+            pass_step  = step - 7'd48;
+            march_word = 4'd15 - pass_step[4:1];
+            march_read = !pass_step[0];
+            march_data = march_read ? ~checkerboard(march_word) : checkerboard(march_word);
+        end
+    end
+
+    // User side changes on the falling edge, like the state machine
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= BENCH_CAL;
+            step       <= '0;
+            u_cen      <= 1'b1;
+            u_wen      <= 1'b1;
+            u_a        <= '0;
+            u_d        <= '0;
+            sweep_req  <= 1'b0;
+            march      <= 1'b0;
+            pipe1_read <= 1'b0;
+            pipe2_read <= 1'b0;
+            pipe1_want <= '0;
+            pipe2_want <= '0;
+        end else begin
+            pipe2_read <= pipe1_read;
+            pipe2_want <= pipe1_want;
+            pipe1_read <= 1'b0;
+
+            u_cen <= 1'b1;
+            u_wen <= 1'b1;
+
+            // The first march write goes out on the edge that sees busy low
+            if (done) begin
+                march     <= 1'b0;
+                sweep_req <= 1'b0;
+            end else if (state == BENCH_MARCH || (state == BENCH_CAL && !busy)) begin
+                state      <= BENCH_MARCH;
+                u_cen      <= 1'b0;
+                u_wen      <= march_read;
+                u_a        <= march_word;
+                u_d        <= march_data;
+                pipe1_read <= march_read;
+                pipe1_want <= march_data;
+                march      <= 1'b1;
+                step       <= step + 7'd1;
+
+                // The request goes out with the last access, so the sweep
+                // starts on the next falling edge.
+                if (step == 7'(MARCH_STEPS - 1)) begin
+                    state     <= BENCH_SWEEP;
+                    sweep_req <= 1'b1;
+                end
+            end else if (state == BENCH_SWEEP) begin
+                march <= 1'b0;
+                if (busy)
+                    sweep_req <= 1'b0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Check and report
+    // ------------------------------------------------------------------------
+
+    logic [7:0]  edges;
+    logic [9:0]  misses;
+    logic [5:0]  reads;
+    logic        cal_seen, sweep_seen;
+    logic [7:0]  cal_cycles;
+    logic [2:0]  cal_code;
+    logic        cal_failed;
+    int unsigned bit_errors, bench_cycles;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges      <= '0;
+            misses     <= '0;
+            reads      <= '0;
+            cal_seen   <= 1'b0;
+            sweep_seen <= 1'b0;
+            cal_cycles <= '0;
+            cal_code   <= '0;
+            cal_failed <= 1'b0;
+            done       <= 1'b0;
+            bit_errors   = 0;
+            bench_cycles = 0;
+        end else if (!done) begin
+            if (edges != 8'hFF)
+                edges <= edges + 8'd1;
+
+            if (pipe2_read) begin
+                misses <= misses + 10'(bit_misses(u_q, pipe2_want));
+                reads  <= reads + 6'd1;
+            end
+
+            if (!cal_seen && !busy) begin
+                cal_seen   <= 1'b1;
+                cal_cycles <= edges;
+                cal_code   <= m_code;
+                cal_failed <= cal_fail;
+            end
+
+            if (state == BENCH_SWEEP && busy)
+                sweep_seen <= 1'b1;
+
+            if ((sweep_seen && !busy) || int'(edges) + 1 >= CYCLE_CAP) begin
+                if (sweep_seen && !busy)
+                    bit_errors = misses + 16 * (READS - reads);
+                else
+                    bit_errors = BITS_READ;
+                bench_cycles = int'(edges) + 1;
+                // A calibration that never ended reports the cycles so far
+                // and a failure, so that no figure of it can pass. The empty
+                // line ends ngspice's progress line, which closes with a
+                // carriage return only.
+                $display("");
+                $display("bit_errors = %0d", bit_errors);
+                $display("cal_cycles = %0d", cal_seen ? int'(cal_cycles) : bench_cycles);
+                $display("code = %0d", cal_seen ? cal_code : m_code);
+                $display("cal_fail = %0d", cal_seen ? cal_failed : 1'b1);
+                $display("sweep_map = %0d", sweep_map);
+                $display("bench_cycles = %0d", bench_cycles);
+                done <= 1'b1;
+            end
+        end
+    end
+
+endmodule
