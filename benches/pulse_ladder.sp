@@ -9,7 +9,7 @@ pulse_ladder: kb_wl_pulse code ladder and end-of-cycle order
 * ----------------------------------------------------------------------------
 * Supply and stimulus
 * ----------------------------------------------------------------------------
-vvdd       VDD           0             {vdd}
+vvdd       VDD           0             pwl(0 0 0.5n {vdd})
 vvss       VSS           0             0
 
 * 50 MHz clock, 100 ps edges, through a kit buffer as CLKG
@@ -52,19 +52,25 @@ xlewire    LE     VSS    cparasitic c=20f
 .control
 set num_threads=1
 save v(VDD) v(clk_source) v(CLKG) v(PULSE) v(LE) v(PCB) v(xdut.dummy_wl)
-tran 20p 178n 0 40p
 
-let half  = 0.5*v(VDD)[0]
-let tenth = 0.1*v(VDD)[0]
+* The supply ramps from 0 V with no operating point, so every latch in the
+* block starts from a defined state. Cycle 0 is a warm-up and is not measured.
+tran 20p 178n 0 40p uic
+
+let half   = 0.5*vecmax(v(VDD))
+let tenth  = 0.1*vecmax(v(VDD))
 let width  = vector(8)
 let le_wl  = vector(8)
 let wl_pcb = vector(8)
 let valid  = 1
 
-* one code per cycle, code k in the cycle that starts at (k+1)*20 ns
+* per-code edges
+* Each result is preset to -1 because a failed meas keeps its old value, and
+* every edge must fall inside its own cycle. The meas lines print nothing.
 let k = 0
 while k < 8
-  let start = (k + 1)*20e-9
+  let start      = (k + 1)*20e-9
+  let stop       = start + 20e-9
   let clock_rise = -1
   let clkg_rise  = -1
   let pulse_rise = -1
@@ -73,18 +79,21 @@ while k < 8
   let wl_fall    = -1
   let wl_low     = -1
   let pcb_fall   = -1
-  meas tran clock_rise when v(clk_source)=$&half rise=1 td=$&start
-  meas tran clkg_rise  when v(CLKG)=$&half rise=1 td=$&start
-  meas tran pulse_rise when v(PULSE)=$&half rise=1 td=$&start
-  meas tran pulse_fall when v(PULSE)=$&half fall=1 td=$&start
-  meas tran le_fall    when v(LE)=$&half fall=1 td=$&start
-  meas tran wl_fall    when v(xdut.dummy_wl)=$&half fall=1 td=$&start
-  meas tran wl_low     when v(xdut.dummy_wl)=$&tenth fall=1 td=$&start
-  meas tran pcb_fall   when v(PCB)=$&half fall=1 td=$&start
-  if (clock_rise < 0) | (clkg_rise < 0) | (pulse_rise < 0) | (pulse_fall < pulse_rise)
+  meas tran clock_rise when v(clk_source)=$&half   rise=1 td=$&start > /dev/null
+  meas tran clkg_rise  when v(CLKG)=$&half         rise=1 td=$&start > /dev/null
+  meas tran pulse_rise when v(PULSE)=$&half        rise=1 td=$&start > /dev/null
+  meas tran pulse_fall when v(PULSE)=$&half        fall=1 td=$&start > /dev/null
+  meas tran le_fall    when v(LE)=$&half           fall=1 td=$&start > /dev/null
+  meas tran wl_fall    when v(xdut.dummy_wl)=$&half  fall=1 td=$&start > /dev/null
+  meas tran wl_low     when v(xdut.dummy_wl)=$&tenth fall=1 td=$&start > /dev/null
+  meas tran pcb_fall   when v(PCB)=$&half          fall=1 td=$&start > /dev/null
+  if (clock_rise < 0) | (clkg_rise < clock_rise) | (pulse_rise < clkg_rise) | (pulse_fall < pulse_rise)
     let valid = 0
   end
   if (le_fall < 0) | (wl_fall < 0) | (wl_low < 0) | (pcb_fall < 0)
+    let valid = 0
+  end
+  if (pulse_fall > stop) | (le_fall > stop) | (wl_low > stop) | (pcb_fall > stop)
     let valid = 0
   end
   let width[k]  = pulse_fall - pulse_rise
@@ -99,23 +108,26 @@ while k < 8
   let k = k + 1
 end
 
-* figures, printed only when every measurement they rest on succeeded
+* figures
 if valid
   let k = 0
   while k < 8
-    let w_ns = width[k]*1e9
-    echo "width$&k = $&w_ns"
+    let width_ns = width[k]*1e9
+    echo "width$&k = $&width_ns"
     let k = k + 1
   end
-  let steps = (width[1,7]/width[0,6] - 1)*100
+  let steps    = (width[1,7]/width[0,6] - 1)*100
   let step_min = vecmin(steps)
   let step_max = vecmax(steps)
-  let ratio = width[7]/width[0]
-  * the 0.5 ns from CLK to CLKG is the control block's own budget
-  let end7_ns = end7*1e9 + 0.5
+  let ratio    = width[7]/width[0]
   let start_ns = start_delay*1e9
-  let le_min = vecmin(le_wl)*1e12
-  let pcb_min = vecmin(wl_pcb)*1e12
+  let le_min   = vecmin(le_wl)*1e12
+  let pcb_min  = vecmin(wl_pcb)*1e12
+
+  * The 0.5 ns added to end7_ns is the control block's budget from CLK to
+  * CLKG, so the figure counts from the clock edge.
+  let end7_ns  = end7*1e9 + 0.5
+
   echo "step_min_pct = $&step_min"
   if step_max > 0
     echo "step_max_pct = $&step_max"
@@ -127,8 +139,9 @@ if valid
   echo "wl_to_pcb_ps = $&pcb_min"
   echo "cycles = 9"
 else
-  echo "pulse_ladder: a measurement failed, no figures printed"
+  echo "pulse_ladder: an edge is missing or out of its cycle, no figures printed"
 end
+
 rusage all
 .endc
 

@@ -8,51 +8,26 @@
 * ----------------------------------------------------------------------------
 * Supply profile
 * ----------------------------------------------------------------------------
-* The ramps are slow against every node of the column, so the hold can run
-* with a 10 ns step.
+* The ramps take 500 ns so that the whole run can keep a 10 ns step. With
+* 100 ns ramps a few mismatch samples at ss, 85 C stopped on the way back up
+* with a vanishing timestep, once the standby supply was 0.2 V or lower.
 .param t_down  = 20n
-.param t_low   = 120n
-.param t_up    = 2120n
-.param t_high  = 2220n
+.param t_low   = 520n
+.param t_up    = 2520n
+.param t_high  = 3020n
 
 vsupply vdd 0 pwl(0 {vdd} {t_down} {vdd} {t_low} {vstby} {t_up} {vstby} {t_high} {vdd})
 
 * ----------------------------------------------------------------------------
 * Idle inputs
 * ----------------------------------------------------------------------------
+* one kit inverter for each group of word lines, with its wire load
+xidle_rwl  rwl  vdd vdd 0 sg13g2_inv_1
+xidle_wwl  wwl  vdd vdd 0 sg13g2_inv_1
+xwire_rwl  rwl  0 cparasitic c=96f
+xwire_wwl  wwl  0 cparasitic c=96f
+
 * PCB low keeps the precharge on, WE low parks WBL and WBLB high.
-rrwl0   rwl0   0 10k
-rrwl1   rwl1   0 10k
-rrwl2   rwl2   0 10k
-rrwl3   rwl3   0 10k
-rrwl4   rwl4   0 10k
-rrwl5   rwl5   0 10k
-rrwl6   rwl6   0 10k
-rrwl7   rwl7   0 10k
-rrwl8   rwl8   0 10k
-rrwl9   rwl9   0 10k
-rrwl10  rwl10  0 10k
-rrwl11  rwl11  0 10k
-rrwl12  rwl12  0 10k
-rrwl13  rwl13  0 10k
-rrwl14  rwl14  0 10k
-rrwl15  rwl15  0 10k
-rwwl0   wwl0   0 10k
-rwwl1   wwl1   0 10k
-rwwl2   wwl2   0 10k
-rwwl3   wwl3   0 10k
-rwwl4   wwl4   0 10k
-rwwl5   wwl5   0 10k
-rwwl6   wwl6   0 10k
-rwwl7   wwl7   0 10k
-rwwl8   wwl8   0 10k
-rwwl9   wwl9   0 10k
-rwwl10  wwl10  0 10k
-rwwl11  wwl11  0 10k
-rwwl12  wwl12  0 10k
-rwwl13  wwl13  0 10k
-rwwl14  wwl14  0 10k
-rwwl15  wwl15  0 10k
 rpcb     pcb     0 10k
 rle      le      0 10k
 rwe      we      0 10k
@@ -62,46 +37,9 @@ rd       d       0 10k
 * Column and loads
 * ----------------------------------------------------------------------------
 xcol
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
-+ rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
-+ wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl
++ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + pcb le we d q rbl wbl wblb vdd 0 kb_column
-
-* The word lines carry their wire load as in the macro. Left bare, rwl0 stopped
-* the ramp back on a vanishing timestep at ss, 85 C and a 0.2 V standby supply.
-xwire_rwl0   rwl0   0 cparasitic c=6f
-xwire_rwl1   rwl1   0 cparasitic c=6f
-xwire_rwl2   rwl2   0 cparasitic c=6f
-xwire_rwl3   rwl3   0 cparasitic c=6f
-xwire_rwl4   rwl4   0 cparasitic c=6f
-xwire_rwl5   rwl5   0 cparasitic c=6f
-xwire_rwl6   rwl6   0 cparasitic c=6f
-xwire_rwl7   rwl7   0 cparasitic c=6f
-xwire_rwl8   rwl8   0 cparasitic c=6f
-xwire_rwl9   rwl9   0 cparasitic c=6f
-xwire_rwl10  rwl10  0 cparasitic c=6f
-xwire_rwl11  rwl11  0 cparasitic c=6f
-xwire_rwl12  rwl12  0 cparasitic c=6f
-xwire_rwl13  rwl13  0 cparasitic c=6f
-xwire_rwl14  rwl14  0 cparasitic c=6f
-xwire_rwl15  rwl15  0 cparasitic c=6f
-xwire_wwl0   wwl0   0 cparasitic c=6f
-xwire_wwl1   wwl1   0 cparasitic c=6f
-xwire_wwl2   wwl2   0 cparasitic c=6f
-xwire_wwl3   wwl3   0 cparasitic c=6f
-xwire_wwl4   wwl4   0 cparasitic c=6f
-xwire_wwl5   wwl5   0 cparasitic c=6f
-xwire_wwl6   wwl6   0 cparasitic c=6f
-xwire_wwl7   wwl7   0 cparasitic c=6f
-xwire_wwl8   wwl8   0 cparasitic c=6f
-xwire_wwl9   wwl9   0 cparasitic c=6f
-xwire_wwl10  wwl10  0 cparasitic c=6f
-xwire_wwl11  wwl11  0 cparasitic c=6f
-xwire_wwl12  wwl12  0 cparasitic c=6f
-xwire_wwl13  wwl13  0 cparasitic c=6f
-xwire_wwl14  wwl14  0 cparasitic c=6f
-xwire_wwl15  wwl15  0 cparasitic c=6f
 
 xwire_rbl   rbl  0 cparasitic c=8f
 xwire_wbl   wbl  0 cparasitic c=8f
@@ -147,7 +85,7 @@ save v(xcol.xcell12.q) v(xcol.xcell12.qb)
 save v(xcol.xcell13.q) v(xcol.xcell13.qb)
 save v(xcol.xcell14.q) v(xcol.xcell14.qb)
 save v(xcol.xcell15.q) v(xcol.xcell15.qb)
-tran 1n 2320n 0 10n
+tran 1n 3120n 0 10n
 
 * q - qb of every cell
 let diff0  = v(xcol.xcell0.q) - v(xcol.xcell0.qb)
@@ -168,11 +106,10 @@ let diff14 = v(xcol.xcell14.q) - v(xcol.xcell14.qb)
 let diff15 = v(xcol.xcell15.q) - v(xcol.xcell15.qb)
 
 * judge each cell
-* The hold margin is the smallest |q - qb| in the last 50 ns before the
-* supply ramps back up.
+* The hold margin is the smallest |q - qb| in the last 50 ns before t_up.
 let vnom   = v(vdd)[0]
 let last   = length(v(vdd)) - 1
-let late   = (time gt 2070n) and (time lt 2120n)
+let late   = (time gt 2470n) and (time lt 2520n)
 let lost   = 0
 let margin = vnom
 let sign   = 1

@@ -14,8 +14,10 @@
 + PCB LE WE D Q RBL WBL WBLB VDD VSS
 
 * ----------------------------------------------------------------------------
-* Cells, row 0 nearest the sense
+* Cells
 * ----------------------------------------------------------------------------
+* Row 0 is placed next to the sense and row 15, the calibration row, at the
+* far end of RBL.
 xcell0  WWL0  RWL0  WBL WBLB RBL VDD VSS kb_bitcell
 xcell1  WWL1  RWL1  WBL WBLB RBL VDD VSS kb_bitcell
 xcell2  WWL2  RWL2  WBL WBLB RBL VDD VSS kb_bitcell
@@ -36,7 +38,7 @@ xcell15 WWL15 RWL15 WBL WBLB RBL VDD VSS kb_bitcell
 * ----------------------------------------------------------------------------
 * Periphery
 * ----------------------------------------------------------------------------
-xsense   RBL PCB LE Q VDD VSS            kb_precharge_sense
-xwrite   WE D WBL WBLB VDD VSS           kb_write_driver
+xsense  RBL PCB LE Q VDD VSS          kb_precharge_sense
+xwrite  WE D WBL WBLB VDD VSS         kb_write_driver
 
 .ends kb_column

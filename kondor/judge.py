@@ -136,7 +136,7 @@ def read_margin(time, rbl, le, v_trip, vdd, stored, window=None):
     """
     vdd = _supply(vdd)
     v_trip = _scalar("v_trip", v_trip)
-    if not 0 < v_trip < vdd:
+    if not 0 <= v_trip < vdd:
         raise JudgeError(f"trip point {v_trip} V lies outside the supply range")
     stored = _bit("stored", stored)
     time, (rbl, le) = _traces(time, rbl=rbl, le=le)
@@ -157,6 +157,29 @@ def trip_point(v_in, v_out):
         raise JudgeError(f"the transfer curve crosses its input {index.size} times, not once")
     i = index[0]
     return float(v_in[i] + gap[i] / (gap[i] - gap[i + 1]) * (v_in[i + 1] - v_in[i]))
+
+
+def switching_point(time, rbl, so, vdd, window):
+    """Read bitline level at which the sense output rises through VDD/2 in the window.
+
+    At 0.9 V and the slow corner the sense inverter answers far below its DC
+    trip, so a read is also judged against the level at which its own output
+    actually switched. A sense that never switches in the window has switched
+    for no level reached, and 0 V is returned.
+    """
+    vdd = _supply(vdd)
+    time, (rbl, so) = _traces(time, rbl=rbl, so=so)
+    start, stop = (_scalar("window", bound) for bound in window)
+    if not start < stop:
+        raise JudgeError(f"window {window!r} is empty")
+    half = vdd / 2
+    index = np.flatnonzero((so[:-1] < half) & (so[1:] >= half))
+    fraction = (half - so[index]) / (so[index + 1] - so[index])
+    rises = time[index] + fraction * (time[index + 1] - time[index])
+    inside = (rises >= start) & (rises <= stop)
+    if not inside.any():
+        return 0.0
+    return float(np.interp(rises[inside][0], time, rbl))
 
 
 # ----------------------------------------------------------------------------

@@ -3,8 +3,8 @@
 # ============================================================================
 """Reads the macro bench's log and waveforms in $SIGNOFF_DIR and prints figures.
 
-Access time is CLK at 50% to Q15 at 50% on every march read that moves Q15,
-and the slowest one is reported with its stage delays. Energy is taken from
+Access time is CLK at 50% to the last crossing of Q15 at 50% on every march
+read that moves Q15, and the slowest one is reported with its stage delays. Energy is taken from
 the macro's own supply over each march cycle and averaged over reads and
 writes separately before the two are averaged. Leakage is the mean supply
 current over the last 50 ns of the idle tail, shared over 256 bits.
@@ -55,11 +55,13 @@ def access_times(trace, vdd):
     march, wen, cen = (np.interp(edges, t, trace[name]) > vdd / 2 for name in ("v(march)", "v(wen_m)", "v(cen_m)"))
     q_moves = crossings(t, q, vdd / 2, rising=None)
     reads = []
-    for edge, in_march, is_read, idle in zip(edges, march, wen, cen):
+    for edge, next_edge, in_march, is_read, idle in zip(edges, np.append(edges[1:], np.inf), march, wen, cen):
         if in_march and is_read and not idle:
-            moved = first_after(q_moves, edge, edge + 20e-9)
-            if moved is not None:
-                reads.append((moved - edge, edge))
+            # Q follows the sense output while LE is high, so a read of 0 after
+            # a 0 glitches high first: the access ends at the last crossing
+            moves = q_moves[(q_moves > edge) & (q_moves < min(next_edge, edge + 20e-9))]
+            if moves.size:
+                reads.append((moves[-1] - edge, edge))
     if not reads:
         raise BenchError("no march read moved Q15, so no access time was measured")
     return reads, edges, march, wen, cen

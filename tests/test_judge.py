@@ -253,3 +253,55 @@ def test_worst_of_nothing_or_a_mix_raises():
     good = judge.write_levels(*write_cycle(0.81, 0.045), 1, 9 * NS, VDD)
     with pytest.raises(judge.JudgeError):
         judge.worst([good, reads_with_margins()[0]])
+
+
+# ----------------------------------------------------------------------------
+# Switching point of the sense output
+# ----------------------------------------------------------------------------
+
+def _discharge(delay):
+    """RBL falls linearly from 0.9 V to 0 in 2 ns from t = 1 ns; so rises 100 ps wide, delay after RBL passes 0.45 V."""
+    t = np.linspace(0, 5e-9, 5001)
+    rbl = np.clip(0.9 - 0.45e9 * (t - 1e-9), 0, 0.9)
+    rbl[t < 1e-9] = 0.9
+    t_mid = 2e-9 + delay
+    so = np.clip((t - (t_mid - 50e-12)) / 100e-12, 0, 1) * 0.9
+    return t, rbl, so
+
+
+def test_switching_point_known_level():
+    t, rbl, so = _discharge(delay=0.5e-9)
+    # so reaches 0.45 V at 2.5 ns, where RBL is 0.9 - 0.45 * 1.5 = 0.225 V
+    assert judge.switching_point(t, rbl, so, 0.9, (0, 5e-9)) == pytest.approx(0.225, abs=2e-3)
+
+
+def test_switching_point_later_sense_is_lower():
+    t, rbl, early = _discharge(delay=0.2e-9)
+    _, _, late = _discharge(delay=0.8e-9)
+    assert judge.switching_point(t, rbl, late, 0.9, (0, 5e-9)) < judge.switching_point(t, rbl, early, 0.9, (0, 5e-9))
+
+
+def test_switching_point_ignores_falling_output():
+    t, rbl, so = _discharge(delay=0.5e-9)
+    assert judge.switching_point(t, rbl, 0.9 - so, 0.9, (0, 5e-9)) == 0.0
+
+
+def test_switching_point_outside_window_is_zero():
+    t, rbl, so = _discharge(delay=0.5e-9)
+    assert judge.switching_point(t, rbl, so, 0.9, (3e-9, 5e-9)) == 0.0
+
+
+def test_switching_point_garbled_raises():
+    t, rbl, so = _discharge(delay=0.5e-9)
+    with pytest.raises(judge.JudgeError):
+        judge.switching_point(t, rbl[:-1], so, 0.9, (0, 5e-9))
+    with pytest.raises(judge.JudgeError):
+        judge.switching_point(t, rbl, np.full_like(so, np.nan), 0.9, (0, 5e-9))
+    with pytest.raises(judge.JudgeError):
+        judge.switching_point(t, rbl, so, 0.9, (5e-9, 0))
+
+
+def test_sense_that_never_switched_fails_a_read_of_zero():
+    time, rbl, le = read_cycle(0.34)
+    result = judge.read_margin(time, rbl, le, 0.0, VDD, 0)
+    assert not result.passed and result.margin_mv < 0

@@ -1,0 +1,153 @@
+========================================
+kondor-buffer design review of the plan
+========================================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed twice before design work, by reading and
+arithmetic with no simulation. Each finding below held for the plan as it
+stood. The fix is the one carried by the design, and the last column names the
+test or run that covers it and its status in this tree. A status of "open"
+means the finding is listed in ``signoff/pending``.
+
+2 First review
+==============
+
+The findings of the first review are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR1
+     - At 0.9 V, ss, -20 C, LE and PCB both followed PULSE while RWL stayed
+       high for a row-driver delay. The precharge then fought a conducting read
+       stack, RBL recrossed the trip within about 20 ps and the latch could
+       close on the wrong value, so every stored 0 read as 1.
+     - serious
+     - The cycle ends in a fixed order: LE falls, then the word line, and PCB
+       turns the precharge on only after a dummy row driver shows a word line
+       low. Reads are judged on RBL at the fall of LE.
+     - pulse_ladder rows ``order_le_before_wl`` and ``order_wl_before_pcb`` at
+       every corner and supply end; column_mc prints ``latch_hold_ps``; a unit
+       test judges an RBL that recovers after LE falls. Built.
+   * - DR2
+     - Three code bits that each switch one starving device give equal current
+       steps, so the bottom step of a 4x range falls to 12 to 14%. A 15% guard
+       then leaves 2.3 to 2.9 standard deviations of read window, and 100
+       samples fail with odds of 1 in 6 to 2 in 3.
+     - serious
+     - The code is decoded into eight one-hot settings, each with its own
+       starving device sized for steps of 25 to 30%. Code 0 lies between 1.0
+       and 1.6 ns at the slow corner.
+     - pulse_ladder rows ``pulse_step_min``, ``pulse_step_max``,
+       ``pulse_code0_slow_min``, ``pulse_code0_slow_max`` and
+       ``pulse_end7_slow``; row ``read_margin_3sigma`` on column_mc.
+   * - DR3
+     - A pattern bit equal to its power-up value passes its write without the
+       cell flipping, so a code can pass while that write still fails.
+     - minor
+     - The inverse pattern is written to row 15 at code 7 before code 0, and
+       before a sweep's code 0.
+     - Icarus self-check of the state machine (``tests/test_fsm.py``). Built.
+   * - DR4
+     - A first pass at code 7 wrapped to code 0. With no pass the end of
+       calibration was undefined, and a map such as 0xE8 chose a failing code.
+     - serious
+     - The guard code is verified with both patterns. A first pass at 7, no
+       pass, or a failed verification sets code 7 and CAL_FAIL. BUSY falls in
+       every outcome. The bench's rule saturates and flags a chosen code whose
+       own bit is 0, and the checker counts all 512 expected bits.
+     - Icarus self-check on maps 0x00, 0x80, 0xE0, 0xE8 and every other map;
+       unit tests of the rule on the same maps and garbled ones. Built.
+   * - DR5
+     - The state machine owned the port only until calibration ended, so a
+       later sweep never reached the macro and the map read 0x00.
+     - serious
+     - BUSY covers calibration and every sweep, and the user port reaches the
+       macro only while BUSY is low. A sweep overwrites word 15.
+     - Icarus self-check with a sweep between user accesses; the macro bench
+       runs a sweep after the march. Built.
+   * - DR6
+     - Every mismatch sample repeated the nominal code search on a bench of 520
+       to 620 devices, about 43 s a sample.
+     - serious
+     - The column bench is cut down, the search runs in one ngspice process
+       that stops at the first pass, and the budget is 25 s a sample.
+     - column_mc prints ``cpu_s`` and ``code``; goal ``code_match_slow`` holds
+       its code equal to the macro's at 0.9 V, ss, -20 C.
+   * - DR7
+     - The runs came to 700 to 870 core-minutes, and the macro sequence needed
+       more cycles than its cap.
+     - serious
+     - Budgets as recomputed, faults aimed at short benches, every bench
+       printing its cycles and CPU seconds, and one timed whole run.
+     - Wall time of the sign-off run recorded in the README.
+   * - DR8
+     - The binding stage budgets add to 6.0 ns, so the 5 ns stretch row had no
+       budget of its own.
+     - minor
+     - A stretch split adding to 4.8 ns, and the macro bench prints every
+       stage delay beside ``t_access_ns``.
+     - Stretch row ``read_access_5ns``. Built.
+
+3 Second review
+===============
+
+The cases of the second review are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R2.1
+     - A checkerboard depends only on the word's parity and the column, so a
+       predecoder that ignores A1 (words 0 and 2 selected together) still
+       reads back all 512 bits correctly.
+     - serious
+     - The macro bench writes the checkerboard, then goes up the addresses
+       reading each word and writing its inverse, then down reading each
+       inverse and writing the checkerboard back. Any two words that share a
+       row then disagree on a read.
+     - Icarus self-check with a memory whose decoder aliases two words. Built.
+   * - R2.2
+     - The code is chosen once. A slow die calibrated at 1.32 V and 85 C that
+       later runs at 0.9 V and -20 C may need a longer code, while BUSY and
+       CAL_FAIL stay low.
+     - serious
+     - Runs that hold the code chosen at one end of supply and temperature
+       while the pattern runs at the other, both ways.
+     - See section 4.
+   * - R2.3
+     - At a corner where only code 7 passes, the state machine raises CAL_FAIL
+       and the map is 0x80, yet the bench's rule saw nothing wrong and every
+       row passed.
+     - serious
+     - ``code_error`` is at least 1 whenever CAL_FAIL is high, no code passes,
+       the first pass is code 7, or the chosen code's own bit is 0.
+     - Unit tests of ``code_error``; row ``code_matches_sweep``. Built.
+   * - R2.4
+     - The user port was both passed straight to the macro and registered on
+       the falling edge, two readings that put a read one cycle apart.
+     - minor
+     - The user port reaches the macro through a combinational multiplexer, so
+       its setup and hold are to the rising clock edge. Only the state
+       machine's own outputs change on the falling edge.
+     - Icarus self-check of the multiplexer. A test with late-arriving user
+       inputs belongs to the cocotb bench, which is not built yet (listed).
+
+4 Open findings
+===============
+
+The status of the drift case (R2.2) is given with its run in the README.

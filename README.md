@@ -1,0 +1,46 @@
+# kondor-buffer
+
+kondor-buffer is a 16-word by 16-bit 8T SRAM macro on IHP SG13G2, built from sg13_lv MOS, that sets its own word-line pulse width at start-up by dynamic margin testing. It is the packet buffer of a low-power transceiver baseband and runs from one rail of 0.9 to 1.32 V over -20 to 85 C, with no fuse and no tester trim.
+
+A current-starved delay sets the word-line pulse from a 3-bit code. After reset, the calibration state machine writes the inverse pattern to row 15 at code 7, then steps the code up from 0, writing and reading back a pattern and its inverse on all 16 bits at each code. It keeps the first passing code plus one guard step, verifies that code once more, and raises CAL_FAIL when no guard step is left. The 8T cell reads through a separate two-device stack onto a single-ended read bitline, so a read never disturbs the stored data.
+
+## 1 Block diagram
+
+The macro and its calibration logic are connected as shown below.
+
+```
+ CLK RST_N  user port (CEN WEN A[3:0] D[15:0])       Q[15:0] BUSY CAL_FAIL SWEEP_MAP
+  |    |        |                                       ^
+ +v----v--------v----------------------------------+    |
+ | kb_cal_fsm  calibration, sweep, port ownership   |---+       rtl/kb_cal_fsm.sv
+ +--+-------+------------------------+--------------+
+    | CLK   | CEN WEN A D            | CODE[2:0]
+ +--v-------v-----------+      +-----v----------------+
+ | kb_control           |CLKG  | kb_wl_pulse          | PULSE, LE, PCB
+ | input flops, gating  |----->| replica start delay, |-------------------+
+ +--+----------------+--+      | starved delay,       |                   |
+    | AL, RE, WE     | DL      | dummy row driver     |                   |
+ +--v---------------+|         +----------------------+                   |
+ | kb_row_decoder   ||        RWL[15:0] WWL[15:0]     +-------------------v------+
+ | 2 kb_predecoder  |+------------------------------->| 16 x kb_column           |--> Q[15:0]
+ | 16 kb_row_driver |-------------------------------->| 16 kb_bitcell, precharge |
+ +------------------+                                 | and sense, write driver  |
+                                                      +--------------------------+
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Set-up
+
+On a fresh machine, the macro bench at the typical corner and the tests run with the two commands below. The first builds the Icarus image of the calibration logic and its bench checker, then simulates the whole macro. The second runs the measurement's unit tests and the self-check of the calibration logic.
+
+```
+make macro-tt
+make test
+```
+
+The project needs `signoff`, the sign-off command installed on this machine. `make signoff` runs it whole on `signoff/kondor_buffer.toml`, and its last line is the verdict. Only SIGNOFF PASS is signed off. The figures that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which every run prints.
+
+Python 3.11 with numpy and pytest is used by the measurements and tests. scipy, which the specification names, is not imported by any file, so it is not installed.

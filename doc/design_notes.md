@@ -1,0 +1,35 @@
+# kondor-buffer design notes
+
+Each note records a failure met while designing the macro, with its cause and the fix that was taken.
+
+## 1 Circuits
+
+**Slow sense at 0.9 V, ss, -20 C.** The sense PMOS barely conducted until RBL was about 0.35 V below VDD, so the sense output lagged RBL and the first cut misread at a 1.3 ns pulse with RBL already past the static trip. The read stack was widened to 0.5 um at L = 0.2 um and the sense PMOS drawn at L = 0.2 um, where this process gives more current near threshold.
+
+**Latch closed before the data arrived.** With a clocked inverter at the latch input, a read was lost when LE fell within about 0.2 ns of the sense output crossing. A pass gate now puts the sense output straight onto the storage node.
+
+**Floating write bitline.** Without the two PMOS gated by WE, the bitline that was written low stayed low after WE fell. Both bitlines are now pulled back to VDD between writes.
+
+**Static trip far from the dynamic one.** At ss, -20 C the sense output crosses VDD/2 only when RBL is near 0.2 V, while the DC trip of the same inverter is 0.50 V. A judge based on the DC trip alone would pass reads that the latch gets wrong. The read of a 0 is therefore judged against the lower of the DC trip and the RBL level at which the sample's own sense output switched, and the read of a 1 against the higher.
+
+**Glitch on Q.** The latch is transparent while LE is high, so Q goes high when LE rises and falls again once RBL has discharged. The access time is taken at the last crossing of Q in the cycle.
+
+## 2 Benches
+
+**Seven times the run time under XSPICE.** ngspice cuts trtol from 7 to 1 when a circuit holds XSPICE devices, which the d_cosim bridges are. A 300 ns run of the macro took 226 s with reltol = 1e-4 and 112 s with trtol back at 7 (`.options xtrtol=7`) and reltol = 1e-3, against 827 s for 400 ns at first. The macro and column benches use the faster settings.
+
+**Column bench over its CPU budget.** The first column_mc took 41 s a sample. reltol = 1e-3, a 0.2 ns maximum step, one wide gate for each kind of access load of the other 15 columns, and a DC sweep over the switching region alone brought it to about 22 s, with the read margin within 0.5 mV of the slower run.
+
+**Timestep too small in the retention deck.** A few ss, 85 C samples at 0.2 V and below stopped with a vanishing timestep on the ramp back up. Ramps of 500 ns instead of 100 ns cured it, with a 10 ns step throughout.
+
+**Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
+
+## 3 Calibration logic and checker
+
+**A wasted cycle.** The first checker took a state step on the edge that saw BUSY low and only wrote on the next edge. It now writes on that same edge.
+
+**A figure glued to the progress line.** ngspice ends its progress line with a bare carriage return, which joined it to the first printed figure. The checker prints an empty line first.
+
+**False unknowns in Icarus 13.** `$isunknown` returned 1 for some fully known concatenations. The checks use an XOR reduction compared with `1'bx` instead.
+
+**A missing saturation that passed.** A state machine without saturation at code 7 passed every functional check, because the wrapped verification re-tests code 0, which fails. The self-check now compares each map's exact calibration length.
