@@ -8,15 +8,15 @@
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The clock starts once the supplies are up, reset is released four cycles
-* later, and the clock gate closes after tstop so that the tail shows the
-* standby current with CLK low and every precharge on.
+* The clock starts once the supplies are up and reset is released three
+* cycles later. The clock gate closes when the checker raises done, which it
+* does by its 160-cycle cap at the latest, so the tail shows the standby
+* current with CLK low and every precharge on.
 
-.param tramp  = 100n
-.param tfirst = 110n
-.param trel   = 185n
-.param tstop  = 3740n
-.param tend   = 3900n
+.param tramp  = 60n
+.param tfirst = 70n
+.param trel   = 125n
+.param tend   = 3500n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -31,7 +31,7 @@ vbench   vddb  0  pwl(0 0 {tramp} {vdd})
 * ----------------------------------------------------------------------------
 
 vclock   clk_src  0  pulse(0 {vdd} {tfirst} 100p 100p 9.9n 20n)
-vrun     clk_run  0  pwl(0 {vdd} {tstop} {vdd} {tstop+100p} 0)
+xclkrun  clk_run   done vddb 0 sg13g2_inv_1
 xclkgate clk_gated clk_src clk_run vddb 0 sg13g2_and2_1
 xclkbuf  clk       clk_gated vddb 0 sg13g2_buf_4
 vreset   rst_src   0  pwl(0 0 {trel} 0 {trel+100p} {vdd})
@@ -142,9 +142,11 @@ xwire_q15 q15 0 cparasitic c=10f
 * The run starts from 0 V with no operating point, as the part powers up.
 * XSPICE bridges would cut trtol to 1, which took seven times the run time
 * here, so trtol stays at its usual 7. reltol is 1e-3 for the same reason.
+* Without rshunt the run stopped on a vanishing timestep at 0.9 V, typical.
+* Its 1 Tohm from every node adds about 0.03 nA a bit to the standby current.
 
-.options reltol=1e-3 xtrtol=7
-.tran 1n {tend} 0 1n uic
+.options reltol=1e-3 xtrtol=7 rshunt=1e12
+.tran 1n {tend} 0 2n uic
 
 .control
 save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le)

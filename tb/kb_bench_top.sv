@@ -15,7 +15,7 @@
 //                      25     busy
 //                      26     cal_fail
 //                      27     march
-//                      28     done
+//                      28     done, on the falling edge
 
 `timescale 1ns/1ps
 
@@ -26,7 +26,7 @@ module kb_bench_top #(
     output logic [28:0] dout
 );
 
-    localparam int MARCH_STEPS = 80;
+    localparam int MARCH_STEPS = 64;
     localparam int READS       = 32;
     localparam int BITS_READ   = READS * 16;
 
@@ -77,14 +77,24 @@ module kb_bench_top #(
         .sweep_map (sweep_map)
     );
 
-    assign dout = {done, march, cal_fail, busy, m_code, m_d, m_a, m_wen, m_cen};
+    // The bench gates its clock with done, so the copy that leaves here
+    // changes while the clock is low and never cuts a pulse short.
+    logic done_low;
+
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            done_low <= 1'b0;
+        else
+            done_low <= done;
+
+    assign dout = {done_low, march, cal_fail, busy, m_code, m_d, m_a, m_wen, m_cen};
 
     // ------------------------------------------------------------------------
     // March sequence
     // ------------------------------------------------------------------------
-    // Checkerboard to all words, then up: read and write the inverse, then
-    // down: read the inverse and write the checkerboard back. Two words that
-    // share a row fail on the up pass.
+    // Checkerboard to all words, then up: read each word and write its
+    // inverse, then down: read every inverse. Two words that share a row
+    // disagree on the up pass, whichever of them the decoder favours.
 
     function automatic logic [15:0] checkerboard(input logic [3:0] word);
         return word[0] ? 16'h5555 : 16'hAAAA;
@@ -122,9 +132,9 @@ module kb_bench_top #(
             march_data = march_read ? checkerboard(march_word) : ~checkerboard(march_word);
         end else begin
             pass_step  = step - 7'd48;
-            march_word = 4'd15 - pass_step[4:1];
-            march_read = !pass_step[0];
-            march_data = march_read ? ~checkerboard(march_word) : checkerboard(march_word);
+            march_word = 4'd15 - pass_step[3:0];
+            march_read = 1'b1;
+            march_data = ~checkerboard(march_word);
         end
     end
 

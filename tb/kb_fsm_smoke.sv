@@ -435,7 +435,7 @@ module kb_fsm_smoke;
         check("bench good: 32 reads", bench_good.reads == 32);
         check("bench good: code 5", bench_good.cal_code == 3'd5 && !bench_good.cal_failed);
         check("bench good: sweep map", bench_good.sweep_map == 8'hF0);
-        check("bench good: march high for 80 accesses", march_high == 80);
+        check("bench good: march high for 64 accesses", march_high == 64);
         check("bench good: word 15 after sweep", bench_good_macro.word[15] == ~PATTERN);
         check("bench good: macro inputs known", bench_good_macro.unknown_inputs == 0);
 
