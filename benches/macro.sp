@@ -142,11 +142,13 @@ xwire_q15 q15 0 cparasitic c=10f
 * The run starts from 0 V with no operating point, as the part powers up.
 * XSPICE bridges would cut trtol to 1, which took seven times the run time
 * here, so trtol stays at its usual 7. reltol is 1e-3 for the same reason.
-* Without rshunt the run stopped on a vanishing timestep at 0.9 V, typical.
-* Its 1 Tohm from every node adds about 0.03 nA a bit to the standby current.
+* A run without rshunt stopped on a vanishing timestep at 0.9 V, typical,
+* and one with it did not. Its 1 Tohm from every node adds about 0.03 nA a
+* bit to the standby current. The maximum step stays at 1 ns, because at 2 ns
+* the cold corners stopped on a vanishing timestep during the supply ramp.
 
 .options reltol=1e-3 xtrtol=7 rshunt=1e12
-.tran 1n {tend} 0 2n uic
+.tran 1n {tend} 0 1n uic
 
 .control
 save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le)

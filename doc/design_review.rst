@@ -127,8 +127,10 @@ The cases of the second review are given in the table below.
        CAL_FAIL stay low.
      - serious
      - Runs that hold the code chosen at one end of supply and temperature
-       while the pattern runs at the other, both ways.
-     - See section 4.
+       while the pattern runs at the other, both ways. No failure was found,
+       so no recalibration request was added.
+     - Bench ``drift`` and row ``drift_failures`` at every process corner.
+       Built, see section 4.
    * - R2.3
      - At a corner where only code 7 passes, the state machine raises CAL_FAIL
        and the map is 0x80, yet the bench's rule saw nothing wrong and every
@@ -147,7 +149,17 @@ The cases of the second review are given in the table below.
      - Icarus self-check of the multiplexer. A test with late-arriving user
        inputs belongs to the cocotb bench, which is not built yet (listed).
 
-4 Open findings
-===============
+4 Drift after calibration
+=========================
 
-The status of the drift case (R2.2) is given with its run in the README.
+The drift bench keeps a corner's process, finds the code on the nominal
+column at 85 C and 1.32 V and at -20 C and 0.9 V, and judges each code at the
+other end. Every process corner chose the same code at both ends, and no read
+or write failed in either direction. The delay line slows down with the cell,
+so the feared direction (calibrated hot at the high rail, run cold at the low
+rail) has the larger margin. The tighter direction is the reverse, where the
+guard step leaves 130 to 170 ps between the sense output switching and LE
+falling at tt, ff and fs. The figures and their run are given in the README.
+
+Mismatch on top of drift, and the two other ends of the range (1.32 V at
+-20 C, 0.9 V at 85 C other than the fs corner), were not run.
