@@ -13,10 +13,10 @@
 * does by its 160-cycle cap at the latest, so the tail shows the standby
 * current with CLK low and every precharge on.
 
-.param tramp  = 60n
-.param tfirst = 70n
-.param trel   = 125n
-.param tend   = 3500n
+.param tramp  = 200n
+.param tfirst = 210n
+.param trel   = 265n
+.param tend   = 3640n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -144,8 +144,9 @@ xwire_q15 q15 0 cparasitic c=10f
 * here, so trtol stays at its usual 7. reltol is 1e-3 for the same reason.
 * A run without rshunt stopped on a vanishing timestep at 0.9 V, typical,
 * and one with it did not. Its 1 Tohm from every node adds about 0.03 nA a
-* bit to the standby current. The maximum step stays at 1 ns, because at 2 ns
-* the cold corners stopped on a vanishing timestep during the supply ramp.
+* bit to the standby current. The supply ramps over 200 ns with a 1 ns
+* maximum step, because faster ramps or a 2 ns step stopped the cold corners
+* on a vanishing timestep during power-up.
 
 .options reltol=1e-3 xtrtol=7 rshunt=1e12
 .tran 1n {tend} 0 1n uic

@@ -32,7 +32,13 @@ The macro and its calibration logic are connected as shown below.
 
 RESULTS_TABLE
 
-## 3 Set-up
+## 3 Verification
+
+Every bench is a plain ngspice deck or a Python command that `signoff` runs at the corners of its rows. The macro bench powers the whole macro up from 0 V with no operating point, releases reset, lets the calibration state machine choose the code, runs a march on all 16 words (checkerboard written to every word, then up the addresses reading each word and writing its inverse, then down reading every inverse), requests an eight-code sweep, and stops the clock for an idle tail. The state machine and the bench's pattern checker run in Icarus inside ngspice (d_cosim), and every input reaches the macro through a kit buffer. The column bench finds the corner's code on the nominal column with the state machine's rule and then judges one mismatch sample with the Python measurement in `kondor/`. The drift bench finds the code at one end of supply and temperature and judges it at the other. The retention bench lowers the supply of a column that holds a checkerboard to the standby level for 2 us and reads its cells back.
+
+A read fails when the read bitline is less than 100 mV past the sense trip at the fall of LE. The trip of each sample is taken from its own inverter in the same run, both as its DC trip and as the bitline level at which its output actually switched, and the stricter of the two is used for each read. A write fails when the node written high ends below 80% of VDD or the node written low ends above 20%.
+
+## 4 Set-up
 
 On a fresh machine, the macro bench at the typical corner and the tests run with the two commands below. The first builds the Icarus image of the calibration logic and its bench checker, then simulates the whole macro. The second runs the measurement's unit tests and the self-check of the calibration logic.
 
