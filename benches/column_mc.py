@@ -45,7 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (column.BenchError, ValueError, OSError, KeyError) as error:
-        sys.exit(f"column_mc: {error}")
+    column.run_bench(main, "column_mc")

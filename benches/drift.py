@@ -80,7 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (column.BenchError, ValueError, OSError, KeyError) as error:
-        sys.exit(f"drift: {error}")
+    column.run_bench(main, "drift")

@@ -12,6 +12,7 @@ read as calibration does it: write 0, read, write 1, read.
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -268,3 +269,11 @@ def judge_sample(folder, header, netlist, vdd, code, name="sample"):
         "latch_hold_ps": latch_hold(t, le, pcb, vdd, reads[0].t_le_fall, EDGES[2]) * 1e12,
         "cpu_s": cpu_seconds(log),
     }
+
+
+def run_bench(main, name):
+    """Run a bench's main, so that any failure to simulate or judge ends it non-zero."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        sys.exit(f"{name}: {error}")

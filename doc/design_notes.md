@@ -12,7 +12,19 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Static trip far from the dynamic one.** At ss, -20 C the sense output crosses VDD/2 only when RBL is near 0.2 V, while the DC trip of the same inverter is 0.50 V. A judge based on the DC trip alone would pass reads that the latch gets wrong. The read of a 0 is therefore judged against the lower of the DC trip and the RBL level at which the sample's own sense output switched, and the read of a 1 against the higher.
 
-**Glitch on Q.** The latch is transparent while LE is high, so Q goes high when LE rises and falls again once RBL has discharged. The access time is taken at the last crossing of Q in the cycle.
+**Glitch on Q.** The latch is transparent while LE is high, so Q goes high when LE rises and falls again once RBL has discharged. The access time is taken at the last crossing of Q in the cycle. LE also opens in write cycles, where the bitline stays precharged, so Q reads 1 after every write until the next read.
+
+**Ladder spanned only 1.6x.** About 1 ns of fixed gate delay on the path that ends the pulse swamped the starved part at ss, -20 C. A NAND done latch, a NAND3 PULSE gate fed straight from the ramp detector, a one-stage driver and a ramp starved on its rising edge gave the 5.6x ladder.
+
+**Start delay of 2.5 ns.** Too many loaded stages stood in for the decoder path. The set gate and cycle latch now stand in for the flop, followed only by the NAND2 and NOR2 with their loads, which gives 1.18 ns at ss, -20 C.
+
+**LE fell after PULSE.** Both shared one ramp detector through paths of equal depth. LE now has its own detector with a lower trip.
+
+**Step spread over the corners.** Starving devices of 0.19 to 0.26 um spread steps 6 and 7 by 5% across corners, and mixing L = 1 um and 2 um broke tracking of the 4 to 5 step. All eight devices are now at L = 1 um and at least 0.35 um wide, with the ramp capacitor doubled and the ramp switch widened to 4 um.
+
+**Code held only until the falling edge.** CODE must stay stable from CLKG rising until PULSE falls. Code 7 ends 9.4 to 9.6 ns after CLK at 0.9 V, ss, -20 C, and the state machine changes CODE on the falling edge at 10 ns, so about 0.4 ns is left there.
+
+**Sweep map with gaps.** At tt, 1.32 V the macro's sweep map read 230 (codes 1, 2, 5, 6 and 7 passing, 0, 3 and 4 failing), while the single column passed every code from 0 to 5 at the same condition. The cause was not found in this work. WE, which reaches the write drivers about as late as PULSE reaches the row drivers, is the first suspect, because the column bench drives WE half a cycle early. The chosen code's own bit was set, so the rule did not flag it.
 
 ## 2 Benches
 
@@ -21,6 +33,8 @@ Each note records a failure met while designing the macro, with its cause and th
 **Column bench over its CPU budget.** The first column_mc took 41 s a sample. reltol = 1e-3, a 0.2 ns maximum step, one wide gate for each kind of access load of the other 15 columns, and a DC sweep over the switching region alone brought it to about 22 s, with the read margin within 0.5 mV of the slower run.
 
 **Timestep too small in the retention deck.** A few ss, 85 C samples at 0.2 V and below stopped with a vanishing timestep on the ramp back up. Ramps of 500 ns instead of 100 ns cured it, with a 10 ns step throughout.
+
+**Vanishing timestep at power-up.** With a 60 ns supply ramp, or a 2 ns maximum step, the macro bench stopped with a vanishing timestep during power-up at the cold corners. The same runs were repeatable to the picosecond, so the failure is numerical and not a race. A 200 ns ramp with a 1 ns maximum step passed at all eleven conditions. A run at 0.9 V, typical, without rshunt also stopped mid-run, and rshunt = 1e12 is kept.
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
