@@ -30,7 +30,30 @@ The macro and its calibration logic are connected as shown below.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2.
+
+### 2.1 Blocks
+
+The figures of the column, pulse-generator, retention and drift benches are given in the table below.
+
+| Row | Condition | Limit | Value | Source | Run |
+|---|---|---|---|---|---|
+| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | column_mc sim, 47 samples at ss, -20 C and 8 at each other condition |
+| read_margin_3sigma (own) | same | at least 100 mV | 155 mV (ss, -20 C, 8 samples); 159 mV over 47 samples | schematic | same |
+| column_code_slow (own) | 0.9 V, ss, -20 C | at most 6 | 2 | schematic | column_mc sim, nominal |
+| retention | 0.55 V, 85 C, ss and ff | 0 bits | 0 | schematic | retention sim, 10 samples a corner |
+| retention_045 (stretch) | 0.45 V, 85 C, ss and ff | 0 bits | 0 | schematic | same |
+| drift_failures (own) | every process, 85 C 1.32 V against -20 C 0.9 V | 0 | 0 | schematic | drift sim, five process corners |
+| pulse_step_min (own) | every corner, 0.9 and 1.32 V | at least 25% | 25.8% | schematic | pulse-ladder rows, signoff run --only spec |
+| pulse_step_max (own) | same | at most 30% | 29.1% | schematic | same |
+| pulse_code0_slow (own) | 0.9 V, ss, -20 C | 1.0 to 1.6 ns | 1.35 ns | schematic | same |
+| pulse_end7_slow (own) | 0.9 V, ss, -20 C | at most 12 ns | 9.36 ns | schematic | same |
+| order_le_before_wl (own) | every corner, 0.9 and 1.32 V | at least 0 ps | 223 ps | schematic | same |
+| order_wl_before_pcb (own) | same | at least 0 ps | 223 ps | schematic | same |
+| logic_reset | Icarus, 120 cycles from reset | 0 outputs | 0 | RTL | logic_reset sim |
+
+MACRO_TABLE
+
 
 ## 3 Verification
 
