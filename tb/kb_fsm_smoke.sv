@@ -420,6 +420,7 @@ module kb_fsm_smoke;
     `BENCH(bench_nopass,  160, 43, 8'h00, -1, -1, -1, 0, 1'b0)
     `BENCH(bench_dead,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b1)
     `BENCH(bench_capped,   50, 43, 8'hF0, -1, -1, -1, 0, 1'b0)
+    `BENCH(bench_fast,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b0)
 
     int march_high = 0;
     always @(posedge clk)
@@ -432,6 +433,9 @@ module kb_fsm_smoke;
 
         check("bench good: done", bench_good.done === 1'b1);
         check("bench good: no bit errors", bench_good.bit_errors == 0);
+        check("bench fast: no bit errors", bench_fast.bit_errors == 0);
+        check("bench fast: 32 reads", bench_fast.reads == 32);
+        check("bench fast: code 1", bench_fast.cal_code == 3'd1 && !bench_fast.cal_failed);
         check("bench good: 32 reads", bench_good.reads == 32);
         check("bench good: code 5", bench_good.cal_code == 3'd5 && !bench_good.cal_failed);
         check("bench good: sweep map", bench_good.sweep_map == 8'hF0);
