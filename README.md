@@ -30,7 +30,7 @@ The macro and its calibration logic are connected as shown below.
 
 ## 2 Results
 
-Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2.
+Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2. Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 ### 2.1 Blocks
 
@@ -52,7 +52,22 @@ The figures of the column, pulse-generator, retention and drift benches are give
 | order_wl_before_pcb (own) | same | at least 0 ps | 223 ps | schematic | same |
 | logic_reset | Icarus, 120 cycles from reset | 0 outputs | 0 | RTL | logic_reset sim |
 
-MACRO_TABLE
+### 2.2 Whole macro
+
+The macro bench ran at tt 1.2 V to the end of its sequence. Its figures are given in the table below (macro sim at tt, 1.2 V, 2026-12-24, 2922 CPU seconds for 120 cycles).
+
+| Row | Condition | Limit | Value | Source | Run |
+|---|---|---|---|---|---|
+| function_tt (bit errors) | tt, 1.2 V, 27 C | 0 | not valid (wrapped count 4294967280, see below) | schematic | macro sim, tt 1.2 V |
+| cal_cycles | same | at most 64 | 13 | schematic | same |
+| code_matches_sweep | same | 0 steps | 0 (code 1, sweep map 255) | schematic | same |
+| standby_leakage | same | at most 1.5 nA a bit | 0.131 nA | schematic | same |
+| access_energy | same | at most 3 pJ | 1.79 pJ (reads 1.79, writes 1.78) | schematic | same |
+| read access (not the binding condition) | same | | 1.21 ns | schematic | same |
+
+The stage delays of the slowest read at tt 1.2 V are 0.23 ns from CLK to CLKG, 0.41 ns to PULSE, 0.24 ns to RWL at 90%, 0.07 ns to the sense trip and 0.26 ns to Q.
+
+The bit-error figure is not valid, because the bench's pattern checker saw 120 clock edges where the clock made 113. The analog-to-digital bridges that feed the checker have an undefined band from 45 to 55% of VDD, and every timepoint that lands inside it adds an unknown, and so an extra edge, on the logic side. The same bridges are the first suspect for the vanishing timestep that stops the macro run at tt, ss, sf, ff and fs 0.9 V and at sf 1.32 V, where an unknown CODE bit drives the code input to mid-rail. The fix is one threshold at 50% of VDD, which ngspice accepts, and it was not run in this work. Until it is, the binding rows that need those runs (read access and the code at 0.9 V, slow, -20 C, bit errors, the code against the sweep, and calibration cycles at every corner) are open in `signoff/pending` with the figures above.
 
 
 ## 3 Verification
