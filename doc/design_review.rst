@@ -35,8 +35,9 @@ The findings of the first review are given in the table below.
        turns the precharge on only after a dummy row driver shows a word line
        low. Reads are judged on RBL at the fall of LE.
      - pulse_ladder rows ``order_le_before_wl`` and ``order_wl_before_pcb`` at
-       every corner and supply end; column_mc prints ``latch_hold_ps``; a unit
-       test judges an RBL that recovers after LE falls. Built.
+       every corner and supply end, met (at least 223 ps); column_mc prints
+       ``latch_hold_ps`` (930 to 2040 ps); a unit test judges an RBL that
+       recovers after LE falls. Built.
    * - DR2
      - Three code bits that each switch one starving device give equal current
        steps, so the bottom step of a 4x range falls to 12 to 14%. A 15% guard
@@ -48,7 +49,9 @@ The findings of the first review are given in the table below.
        and 1.6 ns at the slow corner.
      - pulse_ladder rows ``pulse_step_min``, ``pulse_step_max``,
        ``pulse_code0_slow_min``, ``pulse_code0_slow_max`` and
-       ``pulse_end7_slow``; row ``read_margin_3sigma`` on column_mc.
+       ``pulse_end7_slow``, all met (steps 25.8 to 29.1%, code 0 1.35 ns,
+       code 7 ends 9.36 ns after CLK); row ``read_margin_3sigma`` on
+       column_mc, met (159 mV over 47 samples at ss, -20 C). Built.
    * - DR3
      - A pattern bit equal to its power-up value passes its write without the
        cell flipping, so a code can pass while that write still fails.
@@ -73,29 +76,33 @@ The findings of the first review are given in the table below.
      - BUSY covers calibration and every sweep, and the user port reaches the
        macro only while BUSY is low. A sweep overwrites word 15.
      - Icarus self-check with a sweep between user accesses; the macro bench
-       runs a sweep after the march. Built.
+       runs a sweep after the march (map 255 at tt, 1.2 V). Built.
    * - DR6
      - Every mismatch sample repeated the nominal code search on a bench of 520
        to 620 devices, about 43 s a sample.
      - serious
      - The column bench is cut down, the search runs in one ngspice process
        that stops at the first pass, and the budget is 25 s a sample.
-     - column_mc prints ``cpu_s`` and ``code``; goal ``code_match_slow`` holds
-       its code equal to the macro's at 0.9 V, ss, -20 C.
+     - column_mc prints ``cpu_s`` (about 22 s a sample on an idle machine,
+       up to 55 s with every core busy) and ``code``; goal
+       ``code_match_slow`` holds its code equal to the macro's at 0.9 V, ss,
+       -20 C, open until the macro run at that condition completes.
    * - DR7
      - The runs came to 700 to 870 core-minutes, and the macro sequence needed
        more cycles than its cap.
      - serious
      - Budgets as recomputed, faults aimed at short benches, every bench
        printing its cycles and CPU seconds, and one timed whole run.
-     - Wall time of the sign-off run recorded in the README.
+     - Wall time of the sign-off run recorded in the README (57 min 39 s on
+       8 cores, macro runs 476 core-minutes). Built.
    * - DR8
      - The binding stage budgets add to 6.0 ns, so the 5 ns stretch row had no
        budget of its own.
      - minor
      - A stretch split adding to 4.8 ns, and the macro bench prints every
        stage delay beside ``t_access_ns``.
-     - Stretch row ``read_access_5ns``. Built.
+     - Stretch row ``read_access_5ns``. The stage delays are printed (tt,
+       1.2 V); the slow-corner run is open with the macro rows.
 
 3 Second review
 ===============

@@ -38,10 +38,10 @@ The figures of the column, pulse-generator, retention and drift benches are give
 
 | Row | Condition | Limit | Value | Source | Run |
 |---|---|---|---|---|---|
-| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | column_mc sim, 47 samples at ss, -20 C and 8 at each other condition |
-| read_margin_3sigma (own) | same | at least 100 mV | 155 mV (ss, -20 C, 8 samples); 159 mV over 47 samples | schematic | same |
-| column_code_slow (own) | 0.9 V, ss, -20 C | at most 6 | 2 | schematic | column_mc sim, nominal |
-| retention | 0.55 V, 85 C, ss and ff | 0 bits | 0 | schematic | retention sim, 10 samples a corner |
+| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | sign-off run, 100 samples a condition |
+| read_margin_3sigma (own) | same | at least 100 mV | 158 mV (ss, -20 C) | schematic | same |
+| column_code_slow (own) | 0.9 V, ss, -20 C | at most 6 | 2 | schematic | sign-off run, nominal |
+| retention | 0.55 V, 85 C, ss and ff | 0 bits | 0 | schematic | sign-off run, 100 samples a corner |
 | retention_045 (stretch) | 0.45 V, 85 C, ss and ff | 0 bits | 0 | schematic | same |
 | drift_failures (own) | every process, 85 C 1.32 V against -20 C 0.9 V | 0 | 0 | schematic | drift sim, five process corners |
 | pulse_step_min (own) | every corner, 0.9 and 1.32 V | at least 25% | 25.8% | schematic | pulse-ladder rows, signoff run --only spec |
@@ -50,7 +50,10 @@ The figures of the column, pulse-generator, retention and drift benches are give
 | pulse_end7_slow (own) | 0.9 V, ss, -20 C | at most 12 ns | 9.36 ns | schematic | same |
 | order_le_before_wl (own) | every corner, 0.9 and 1.32 V | at least 0 ps | 223 ps | schematic | same |
 | order_wl_before_pcb (own) | same | at least 0 ps | 223 ps | schematic | same |
-| logic_reset | Icarus, 120 cycles from reset | 0 outputs | 0 | RTL | logic_reset sim |
+| logic_reset | Icarus, 120 cycles from reset | 0 outputs | 0 | RTL | sign-off run |
+| flow_route | stock OpenROAD flow | 0 | 0 | routed netlist | sign-off run |
+| flow setup and hold slack | slow and fast Liberty, 5% derate | at least 0 ns | setup 3.65 and 4.89 ns, hold 0.38 and 0.13 ns | routed netlist | sign-off run |
+| logic_area (stretch) | placed cells | | 7100 um2 | routed netlist | sign-off run |
 
 ### 2.2 Whole macro
 
@@ -69,6 +72,19 @@ The stage delays of the slowest read at tt 1.2 V are 0.23 ns from CLK to CLKG, 0
 
 The bit-error figure is not valid, because the bench's pattern checker saw 120 clock edges where the clock made 113. The analog-to-digital bridges that feed the checker have an undefined band from 45 to 55% of VDD, and every timepoint that lands inside it adds an unknown, and so an extra edge, on the logic side. The same bridges are the first suspect for the vanishing timestep that stops the macro run at tt, ss, sf, ff and fs 0.9 V and at sf 1.32 V, where an unknown CODE bit drives the code input to mid-rail. The fix is one threshold at 50% of VDD, which ngspice accepts, and it was not run in this work. Until it is, the binding rows that need those runs (read access and the code at 0.9 V, slow, -20 C, bit errors, the code against the sweep, and calibration cycles at every corner) are open in `signoff/pending` with the figures above.
 
+
+### 2.3 Sign-off run
+
+The whole CI script was run once on a clean clone on 2026-12-24, with the figures above marked "sign-off run". Its verdict was SIGNOFF OPEN: every check that failed is on the pending list. It took 57 min 39 s of wall time on 8 cores, with the run time of each bench given in the table below (ngspice analysis seconds while every core was busy, so about 1.5 times an idle machine's).
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| macro | 11 | 476 |
+| column_mc | 401 | 161 |
+| retention | 400 | 5 |
+| pulse_ladder | 10 | 4 |
+| drift | 5 | 4 |
+| flow | 1 | 2 |
 
 ## 3 Verification
 

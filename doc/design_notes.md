@@ -36,7 +36,9 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Vanishing timestep at power-up.** With a 60 ns supply ramp, or a 2 ns maximum step, the macro bench stopped with a vanishing timestep during power-up at the cold corners. The same runs were repeatable to the picosecond, so the failure is numerical and not a race. A 200 ns ramp with a 1 ns maximum step passed at all eleven conditions. A run at 0.9 V, typical, without rshunt also stopped mid-run, and rshunt = 1e12 is kept.
 
-**Vanishing timestep at the end of a pulse.** At 0.9 V, tt and sf, the macro bench stops with a vanishing timestep ("cause unrecorded") in one cycle of the march, always 2.95 to 3.12 ns after the rising clock edge, where LE and PULSE fall at code 2. The runs are repeatable, and the same deck runs through at the other nine conditions. The cause is not found yet. The first suspect is the bench's analog-to-digital bridges on Q, whose 10 ps delay can meet a latch that closes while its output is still moving. Runs with a 100 ps bridge delay, slower bridge edges and reltol = 1e-4 were started and stopped unfinished, so the rows that need those conditions stay open.
+**Extra clock edges from the bridges.** The macro run at tt 1.2 V printed bit_errors = 4294967280, a wrapped count, because the checker saw 120 clock edges after reset where the clock made 113. The analog-to-digital bridges have an undefined band from 45 to 55% of VDD, and a timepoint that lands inside it turns the bit unknown for a while. Verilog counts 0 to X and X to 1 as separate edges, so the checker and the state machine step more often than the clock. The Icarus self-check, whose clock has no unknown state, passed the same sequence with 32 reads and no error. The fix is one threshold at 50% of VDD, which ngspice accepts; it was not run in this work.
+
+**Vanishing timestep in mid-run.** The macro bench stops with a vanishing timestep ("cause unrecorded") at tt, ss, sf, ff and fs 0.9 V and at sf 1.32 V, at times that repeat to the picosecond. One earlier run named the CODE0 input as the troubled node. An unknown CODE bit from the bridges above is driven to half the supply by its digital-to-analog bridge, which would explain it, so the same fix is expected to cure it. Until it is run, the rows that need those runs stay open.
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
