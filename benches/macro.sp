@@ -142,9 +142,10 @@ xwire_q15 q15 0 cparasitic c=10f
 * The run starts from 0 V with no operating point, as the part powers up.
 * XSPICE bridges would cut trtol to 1, which took seven times the run time
 * here, so trtol stays at its usual 7. reltol is 1e-3 for the same reason.
-* A run without rshunt stopped on a vanishing timestep at 0.9 V, typical,
-* and one with it did not. Its 1 Tohm from every node adds about 0.03 nA a
-* bit to the standby current. The supply ramps over 200 ns with a 1 ns
+* rshunt let one run at 0.9 V, typical, pass the point where a run without
+* it stopped, but later runs with it still stop at six conditions (see the
+* design notes). Its 1 Tohm from every node adds about 0.03 nA a bit to the
+* standby current. The supply ramps over 200 ns with a 1 ns
 * maximum step, because faster ramps or a 2 ns step stopped the cold corners
 * on a vanishing timestep during power-up.
 
