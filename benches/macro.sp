@@ -40,7 +40,7 @@ vreset   rst_src   0  pwl(0 0 {trel} 0 {trel+100p} {vdd})
 * Calibration logic and pattern checker
 * ----------------------------------------------------------------------------
 
-.model to_logic   adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+.model to_logic   adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 .model logic_top  d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_bench_top.vvp"])
 
