@@ -142,15 +142,16 @@ xwire_q15 q15 0 cparasitic c=10f
 * The run starts from 0 V with no operating point, as the part powers up.
 * XSPICE bridges would cut trtol to 1, which took seven times the run time
 * here, so trtol stays at its usual 7. reltol is 1e-3 for the same reason.
-* rshunt let one run at 0.9 V, typical, pass the point where a run without
-* it stopped, but later runs with it still stop at six conditions (see the
-* design notes). Its 1 Tohm from every node adds about 0.03 nA a bit to the
-* standby current. The supply ramps over 200 ns with a 1 ns
-* maximum step, because faster ramps or a 2 ns step stopped the cold corners
-* on a vanishing timestep during power-up.
+* The maximum step is 0.25 ns. A 1 ns step could span the end of a word-line
+* pulse, and the Newton iterate after it turned to NaN and stopped the run
+* on a vanishing timestep at 0.9 V (see the design notes). KLU takes the same
+* iterations as the default solver in 10% less time. rshunt adds about
+* 0.03 nA a bit to the standby current through its 1 Tohm from every node.
+* The supply ramps over 200 ns, because faster ramps stopped the cold
+* corners during power-up.
 
-.options reltol=1e-3 xtrtol=7 rshunt=1e12
-.tran 1n {tend} 0 1n uic
+.options reltol=1e-3 xtrtol=7 rshunt=1e12 klu
+.tran 1n {tend} 0 0.25n uic
 
 .control
 save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le)

@@ -170,3 +170,35 @@ falling at tt, ff and fs. The figures and their run are given in the README.
 
 Mismatch on top of drift, and the two other ends of the range (1.32 V at
 -20 C, 0.9 V at 85 C other than the fs corner), were not run.
+
+5 Review of the first landing
+=============================
+
+The first landed tree was read and run once more, and the finding that this
+tree acts on is given in the table below. The other findings of that review
+(R1, R2 and R4 to R11) are not taken yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R3
+     - With the bridges mended the macro passes at tt, 1.2 V, but at 0.9 V it
+       stops on a vanishing timestep inside a write cycle at every corner,
+       and reltol = 1e-4 completes tt, 0.9 V at 1.8 times the CPU time, too
+       much for eleven runs in CI.
+     - serious
+     - A long step across the end of the word-line pulse gave a Newton
+       iterate that was NaN at every node, and ngspice retried every shorter
+       step from it (design notes, section 2). The macro bench now takes a
+       maximum step of 0.25 ns, with KLU as its solver.
+     - kb_wl_pulse alone, at ss and sf, -20 C, 0.9 V, passes fourteen cases,
+       five of which stopped with a 1 ns step. The macro bench runs to the
+       end at all eleven conditions (README, section 2.2). Mended. Its CPU
+       time, about 50 minutes a run, is still twice its budget of 25 minutes
+       at ss, -20 C, 0.9 V.

@@ -36,9 +36,9 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Vanishing timestep at power-up.** With a 60 ns supply ramp, or a 2 ns maximum step, the macro bench stopped with a vanishing timestep during power-up at the cold corners. The same runs were repeatable to the picosecond, so the failure is numerical and not a race. A 200 ns ramp with a 1 ns maximum step passed at all eleven conditions. A run at 0.9 V, typical, without rshunt also stopped mid-run, and rshunt = 1e12 is kept.
 
-**Extra clock edges from the bridges.** The macro run at tt 1.2 V printed bit_errors = 4294967280, a wrapped count, because the checker saw 120 clock edges after reset where the clock made 113. The analog-to-digital bridges have an undefined band from 45 to 55% of VDD, and a timepoint that lands inside it turns the bit unknown for a while. Verilog counts 0 to X and X to 1 as separate edges, so the checker and the state machine step more often than the clock. The Icarus self-check, whose clock has no unknown state, passed the same sequence with 32 reads and no error. The fix is one threshold at 50% of VDD, which ngspice accepts; it was not run in this work.
+**Extra clock edges from the bridges.** The macro run at tt 1.2 V printed bit_errors = 4294967280, a wrapped count, because the checker saw 120 clock edges after reset where the clock made 113. The analog-to-digital bridges had an undefined band from 45 to 55% of VDD, and a timepoint that landed inside it turned the bit unknown for a while. Verilog counts 0 to X and X to 1 as separate edges, so the checker and the state machine stepped more often than the clock. Both thresholds are now at 50% of VDD. With them the run at tt, 1.2 V counts 113 cycles and ends with 0 bit errors, 13 calibration cycles, code 1 and sweep map 255 (`signoff sim` of the macro bench at tt, 1.2 V, 2026-12-24).
 
-**Vanishing timestep in mid-run.** The macro bench stops with a vanishing timestep ("cause unrecorded") at tt, ss, sf, ff and fs 0.9 V and at sf 1.32 V, at times that repeat to the picosecond. One earlier run named the CODE0 input as the troubled node. An unknown CODE bit from the bridges above is driven to half the supply by its digital-to-analog bridge, which would explain it, so the same fix is expected to cure it. Until it is run, the rows that need those runs stay open.
+**Vanishing timestep in mid-run.** The macro bench stops with a vanishing timestep ("cause unrecorded") at 0.9 V. The bridge threshold above did not cure it: with one threshold the run at tt, 0.9 V still stops at 692.95 ns, inside a write cycle. A run of the same deck that saved every node shows that the stop follows an accepted step of 267 ps across the end of the word-line pulse. In that one step the ramp of kb_wl_pulse rose from 0.42 to 0.52 V and the output of the LE detector fell from 0.86 to 0.59 V, while no node of the bridges or the bench moved. kb_wl_pulse alone, driven as in the macro with reltol = 1e-3 and a 1 ns maximum step, stops in the same way after 3 to 183 cycles at ss, -20 C, 0.9 V with codes 2 to 5 and at sf, -20 C, 0.9 V with code 4, but ran 500 cycles at tt, ff and fs. With `set ngdebug`, ngspice reports that the first iterate after the long step is NaN at every node, in the isolated block and in the macro alike. Every retry at a shorter step starts again from that iterate, so the step is cut down to 1.25e-21 s. The trouble is therefore the long step across a fast, high-gain transition, which lets a Newton iterate run out to a bias where a device evaluation overflows. It is not the MOS ramp capacitor, because a MIM capacitor of about the same value stops too. A larger gmin and a higher iteration limit leave the macro stop where it is, and so does KLU, which takes the same number of iterations for 10% less CPU time. A different abstol or vntol, or no rshunt, changes the step sequence and passes 692.95 ns, but those runs were not carried to the end. A run paused at the last good point passes it when reltol is then set to 1e-4 or 2e-3, or trtol to 1, so each stop depends on the step sequence, and a fix must hold at every pulse end of every condition. In the five isolated cases, trapezoidal integration (15% less CPU time in the macro) still stops in four, KLU in four, and reltol = 5e-4 in one. reltol = 1e-4 passes all five, at about 2.5 times the CPU time of the block. The fix is a maximum step of 0.25 ns in the macro bench, so that no step spans the end of a pulse. In kb_wl_pulse alone it passed all fourteen cases that were run (codes 0 to 7 at ss and codes 2 to 7 at sf, -20 C, 0.9 V, 300 cycles each) for about 7% more CPU time, while 0.5 ns still stopped in four of five. With it and KLU the macro bench runs to the end at every corner and supply end (section 2.2 of the README), for about 25% more CPU time than a 1 ns step with the default solver at tt, 1.2 V.
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
