@@ -30,7 +30,7 @@ The macro and its calibration logic are connected as shown below.
 
 ## 2 Results
 
-Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2. Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
+Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2. The block benches were also run once at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` gives those figures. Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 ### 2.1 Blocks
 
@@ -57,34 +57,39 @@ The figures of the column, pulse-generator, retention and drift benches are give
 
 ### 2.2 Whole macro
 
-The macro bench ran at tt 1.2 V to the end of its sequence. Its figures are given in the table below (macro sim at tt, 1.2 V, 2026-12-24, 2922 CPU seconds for 120 cycles).
+The macro bench ran to the end of its sequence at every corner and at both ends of the supply. Its figures are given in the table below, from the sign-off run of section 2.3. `signoff sim` of the macro bench on the same deck gave the same figures at the seven conditions where it was run to the end beforehand. The CPU time is ngspice's analysis time of the run while twelve runs shared the eight cores. Every figure is from the schematic.
 
-| Row | Condition | Limit | Value | Source | Run |
-|---|---|---|---|---|---|
-| function_tt (bit errors) | tt, 1.2 V, 27 C | 0 | not valid (wrapped count 4294967280, see below) | schematic | macro sim, tt 1.2 V |
-| cal_cycles | same | at most 64 | 13 | schematic | same |
-| code_matches_sweep | same | 0 steps | 0 (code 1, sweep map 255) | schematic | same |
-| standby_leakage | same | at most 1.5 nA a bit | 0.131 nA | schematic | same |
-| access_energy | same | at most 3 pJ | 1.79 pJ (reads 1.79, writes 1.78) | schematic | same |
-| read access (not the binding condition) | same | | 1.21 ns | schematic | same |
+| Condition | Bit errors | Calibration cycles | Code | Sweep map | Code error | Read access (ns) | Access energy (pJ) | Leakage (nA a bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0 | 13 | 1 | 255 | 0 | 1.21 | 1.79 | 0.125 | 4488 |
+| tt, 0.9 V, 27 C | 0 | 17 | 2 | 254 | 0 | 2.54 | 0.98 | 0.073 | 4488 |
+| tt, 1.32 V, 27 C | 0 | 13 | 1 | 255 | 0 | 1.00 | 2.18 | 0.169 | 4432 |
+| ss, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 3.71 | 0.98 | 0.013 | 4483 |
+| ss, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 1.17 | 2.16 | 0.034 | 4855 |
+| ff, 0.9 V, 85 C | 0 | 13 | 1 | 255 | 0 | 1.87 | 1.02 | 4.785 | 4049 |
+| ff, 1.32 V, 85 C | 0 | 13 | 1 | 255 | 0 | 0.87 | 2.30 | 6.414 | 4254 |
+| sf, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 2.75 | 0.99 | 0.027 | 4566 |
+| sf, 1.32 V, -20 C | 0 | 13 | 1 | 255 | 0 | 0.97 | 2.18 | 0.073 | 4511 |
+| fs, 0.9 V, 85 C | 0 | 13 | 1 | 255 | 0 | 2.42 | 0.99 | 1.228 | 4119 |
+| fs, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 1.06 | 2.21 | 1.703 | 4592 |
 
-The stage delays of the slowest read at tt 1.2 V are 0.23 ns from CLK to CLKG, 0.41 ns to PULSE, 0.24 ns to RWL at 90%, 0.07 ns to the sense trip and 0.26 ns to Q.
+Against the limits, the table gives the following. At 0.9 V, ss, -20 C the read access is 3.71 ns (limit 8 ns, and 5 ns for the stretch row) and the code is 2 (limit 6), the same code that the column bench finds there. Every condition reads all 512 bits without error, takes at most 17 cycles to calibrate (limit 64) and chooses the code that the rule gives on its own sweep map. At tt, 1.2 V the standby leakage is 0.125 nA a bit (limit 1.5 nA) and the access energy 1.79 pJ (limit 3 pJ).
 
-The bit-error figure is not valid, because the bench's pattern checker saw 120 clock edges where the clock made 113. The analog-to-digital bridges that feed the checker have an undefined band from 45 to 55% of VDD, and every timepoint that lands inside it adds an unknown, and so an extra edge, on the logic side. The same bridges are the first suspect for the vanishing timestep that stops the macro run at tt, ss, sf, ff and fs 0.9 V and at sf 1.32 V, where an unknown CODE bit drives the code input to mid-rail. The fix is one threshold at 50% of VDD, which ngspice accepts, and it was not run in this work. Until it is, the binding rows that need those runs (read access and the code at 0.9 V, slow, -20 C, bit errors, the code against the sweep, and calibration cycles at every corner) are open in `signoff/pending` with the figures above.
-
+The stage delays of the slowest read at 0.9 V, ss, -20 C are 0.72 ns from CLK to CLKG, 1.27 ns to PULSE, 0.71 ns to RWL at 90%, 0.21 ns to the sense trip and 0.80 ns to Q. At tt, 1.2 V they are 0.23, 0.41, 0.24, 0.07 and 0.26 ns.
 
 ### 2.3 Sign-off run
 
-The whole CI script was run once on a clean clone on 2026-12-24, with the figures above marked "sign-off run". Its verdict was SIGNOFF OPEN: every check that failed is on the pending list. It took 57 min 39 s of wall time on 8 cores, with the run time of each bench given in the table below (ngspice analysis seconds while every core was busy, so about 1.5 times an idle machine's).
+The whole CI script was run once on a clean clone of commit 224f60a on 2026-12-24, with an empty HOME and a copy of the shared folder beside it. Its verdict was SIGNOFF OPEN, with the two open items being the model and the logic bench, which are on the pending list. It took 92 min 7 s of wall time on 8 cores, with twelve runs at a time. That is within the 120 minutes that CI allows but over the 75 minutes that the plan budgets, because every macro run now goes to its end. The run time of each bench is given in the table below as the sum of ngspice's analysis time over its runs. With twelve runs on eight cores this is about 1.5 times the CPU time of an idle machine, which is about 50 minutes a macro run.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| macro | 11 | 476 |
-| column_mc | 401 | 161 |
-| retention | 400 | 5 |
-| pulse_ladder | 10 | 4 |
-| drift | 5 | 4 |
-| flow | 1 | 2 |
+| macro | 11 | 814 |
+| column_mc | 401 | 231 |
+| retention | 400 | 6 |
+| pulse_ladder | 10 | 5 |
+| drift | 5 | 3 |
+
+The figures of section 2.1 from the previous sign-off run held in this one (column_mismatch 0 failures, read_margin_3sigma 158 mV, column_code_slow 2, retention 0 bits, flow area 7100 um2). The commits after it change only README.md.
 
 ## 3 Verification
 
