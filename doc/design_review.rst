@@ -86,23 +86,25 @@ The findings of the first review are given in the table below.
      - column_mc prints ``cpu_s`` (about 22 s a sample on an idle machine,
        up to 55 s with every core busy) and ``code``; goal
        ``code_match_slow`` holds its code equal to the macro's at 0.9 V, ss,
-       -20 C, open until the macro run at that condition completes.
+       -20 C, met (code 2 in both, sign-off run).
    * - DR7
      - The runs came to 700 to 870 core-minutes, and the macro sequence needed
        more cycles than its cap.
      - serious
      - Budgets as recomputed, faults aimed at short benches, every bench
        printing its cycles and CPU seconds, and one timed whole run.
-     - Wall time of the sign-off run recorded in the README (57 min 39 s on
-       8 cores, macro runs 476 core-minutes). Built.
+     - Wall time of the sign-off run recorded in the README (92 min 7 s on
+       8 cores, macro runs 814 core-minutes with twelve runs on the cores).
+       Built, but over the 75-minute budget since every macro run now goes
+       to its end (open with R3's CPU time).
    * - DR8
      - The binding stage budgets add to 6.0 ns, so the 5 ns stretch row had no
        budget of its own.
      - minor
      - A stretch split adding to 4.8 ns, and the macro bench prints every
        stage delay beside ``t_access_ns``.
-     - Stretch row ``read_access_5ns``. The stage delays are printed (tt,
-       1.2 V); the slow-corner run is open with the macro rows.
+     - Stretch row ``read_access_5ns``, met at 0.9 V, ss, -20 C (3.71 ns,
+       stages 0.72, 1.27, 0.71, 0.21 and 0.80 ns, sign-off run).
 
 3 Second review
 ===============
