@@ -39,11 +39,13 @@ xsf_n1   sf_n  Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 
 .subckt kb_control CLK CEN WEN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ CODE0 CODE1 CODE2
 + CLKG AL0 AL1 AL2 AL3 RE WE
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ CL0 CL1 CL2
 + VDD VSS
 
-* clock buffers, 22 flops load each phase with about 40 fF
+* clock buffers, 25 flops load each phase with about 45 fF
 xck1_p   ckb1  CLK   VDD  VDD  sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xck1_n   ckb1  CLK   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xck2_p   ck    ckb1  VDD  VDD  sg13_lv_pmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
@@ -78,6 +80,13 @@ xf_d12   D12   DL12   d12_m  ck ckb VDD VSS kb_control_flop
 xf_d13   D13   DL13   d13_m  ck ckb VDD VSS kb_control_flop
 xf_d14   D14   DL14   d14_m  ck ckb VDD VSS kb_control_flop
 xf_d15   D15   DL15   d15_m  ck ckb VDD VSS kb_control_flop
+
+* code flops
+* The code is captured with the address, so a code change at the falling edge
+* never reaches a pulse that is still running.
+xf_c0    CODE0 CL0    c0_m   ck ckb VDD VSS kb_control_flop
+xf_c1    CODE1 CL1    c1_m   ck ckb VDD VSS kb_control_flop
+xf_c2    CODE2 CL2    c2_m   ck ckb VDD VSS kb_control_flop
 
 * gated clock, CLKG = CK and not CEN as held by the master
 xg_pa    clkg_b ck    VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

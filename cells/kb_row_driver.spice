@@ -14,7 +14,7 @@ xsel_n2  sel     PB     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.10
 xrd_n1   rd_b    sel    rd_1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ three in series, 2x a unit pull-down
 xrd_n2   rd_1    PULSE  rd_2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrd_n3   rd_2    RE     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrd_p1   rd_b    sel    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ pull-up speed not critical, rise ends the pulse
+xrd_p1   rd_b    sel    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ rise ends the word line, the dummy in kb_wl_pulse copies it
 xrd_p2   rd_b    PULSE  VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrd_p3   rd_b    RE     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrwl_p   RWL     rd_b   VDD  VDD  sg13_lv_pmos w=1.60u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 16 read gates and 6 fF wire in about 150 ps

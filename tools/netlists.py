@@ -25,6 +25,8 @@ WIRE_RE = 40
 WIRE_WE = 80
 WIRE_ADDRESS = 5
 WIRE_DATA = 5
+WIRE_CLOCK_GATED = 10
+WIRE_CODE = 5
 
 
 def banner(name, text):
@@ -77,11 +79,11 @@ def macro():
              "+ VDD VSS",
              "",
              "* control",
-             f"xcontrol   CLK CEN WEN A0 A1 A2 A3 {words('D', BITS)}",
-             f"+          clkg al0 al1 al2 al3 re we {words('dl', BITS)} VDD VSS kb_control",
+             f"xcontrol   CLK CEN WEN A0 A1 A2 A3 {words('D', BITS)} CODE0 CODE1 CODE2",
+             f"+          clkg al0 al1 al2 al3 re we {words('dl', BITS)} cl0 cl1 cl2 VDD VSS kb_control",
              "",
              "* pulse generator",
-             "xpulse     clkg CODE0 CODE1 CODE2 pulse pcb le VDD VSS kb_wl_pulse",
+             "xpulse     clkg cl0 cl1 cl2 re pulse pcb le VDD VSS kb_wl_pulse",
              "",
              "* row decoder",
              "xdecoder   al0 al1 al2 al3 re we pulse",
@@ -109,6 +111,8 @@ def macro():
               f"xwire_le      le    VSS cparasitic c={WIRE_PULSE}f",
               f"xwire_re      re    VSS cparasitic c={WIRE_RE}f",
               f"xwire_we      we    VSS cparasitic c={WIRE_WE}f",
+              f"xwire_clkg    clkg  VSS cparasitic c={WIRE_CLOCK_GATED}f",
+              *(f"xwire_cl{index}     cl{index}   VSS cparasitic c={WIRE_CODE}f" for index in range(3)),
               *(f"xwire_al{index}     al{index}   VSS cparasitic c={WIRE_ADDRESS}f" for index in range(4)),
               *(f"xwire_dl{bit:<3d}   dl{bit:<3d} VSS cparasitic c={WIRE_DATA}f" for bit in range(BITS)),
               "",
