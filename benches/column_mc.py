@@ -39,7 +39,8 @@ def main():
     print(f"code = {code}")
     print(f"first_pass = {first}")
     print(f"code_flagged = {int(flagged)}")
-    for name in ("failures", "q_errors", "read_margin_mv", "write_level_pct", "trip_v", "switch_v", "latch_hold_ps"):
+    for name in ("failures", "q_errors", "read_disturbs", "read_margin_mv", "write_level_pct", "trip_v", "switch_v",
+                 "le_slack_ps", "latch_hold_ps", "t_access_ns"):
         print(f"{name} = {figures[name]:.4g}")
     print(f"cpu_s = {search_cpu + figures['cpu_s'] + time.process_time() - started:.2f}")
 

@@ -76,6 +76,7 @@ def main():
     print(f"drift_q_errors = {sum(item['q_errors'] for item in results)}")
     print(f"drift_read_margin_mv = {min(item['read_margin_mv'] for item in results):.4g}")
     print(f"drift_write_level_pct = {min(item['write_level_pct'] for item in results):.4g}")
+    print(f"drift_le_slack_ps = {min(item['le_slack_ps'] for item in results):.4g}")
     print(f"cpu_s = {cpu + time.process_time() - started:.2f}")
 
 

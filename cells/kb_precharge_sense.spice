@@ -26,15 +26,19 @@ xsn      so    RBL   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 * ----------------------------------------------------------------------------
 * Output latch
 * ----------------------------------------------------------------------------
-* enable inverter
-xlep     leb   LE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlen     leb   LE    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* enable inverter, sized for the clock PMOS of the latch input
+xlep     leb   LE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlen     leb   LE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* The pass gate puts so itself on the storage node, so the latch holds the
-* right bit as soon as so has crossed. A clocked inverter here added a stage
-* and lost reads that closed within 0.2 ns of the crossing at 0.9 V, slow.
-xpn      x     LE    so   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpp      x     leb   so   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* clocked input inverter
+* x is driven from RBL itself, in parallel with so, and not through a pass gate
+* from so. At 0.9 V, slow, -20 C both devices of a pass gate are near threshold
+* while so crosses half the supply, and x trailed so by 0.1 ns. The stacks have
+* twice the widths of the sense inverter, so the skew and the trip are kept.
+xinpr    x_up    RBL   VDD   VDD  sg13_lv_pmos w=3.00u l=0.20u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+xinpc    x       leb   x_up  VDD  sg13_lv_pmos w=3.00u l=0.13u ng=2 as=1.020p ad=0.510p ps=7.36u pd=3.68u  $ two fingers on one drain, to keep x light
+xinnc    x       LE    x_down VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinnr    x_down  RBL   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * storage inverter
 xmp      y     x     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -46,8 +50,10 @@ xfp2     x     LE    fp   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p 
 xfn2     x     leb   fn   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn1     fn    y     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* Q driver, sized for a flip-flop D input and 10 fF of wire
-xop      Q     x     VDD  VDD  sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xon      Q     x     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* Q driver, for a flip-flop D input and 10 fF of wire
+* It is drawn small because its gates load x, whose crossing sets the read
+* margin. Q falls about 0.1 ns later at 0.9 V, slow, -20 C.
+xop      Q     x     VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xon      Q     x     VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 .ends kb_precharge_sense

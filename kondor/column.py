@@ -3,10 +3,11 @@
 # ============================================================================
 """The column bench shared by the mismatch and drift benches.
 
-The deck holds kb_column, kb_wl_pulse and two kb_row_driver (row 15 and one
-driver for the 15 idle rows), with the other 15 columns' word-line load as
-their access gates and their PCB and LE load as wire. Row 15 is written and
-read as calibration does it: write 0, read, write 1, read.
+The deck holds kb_column, kb_wl_pulse, two kb_row_driver (row 15 and one
+driver for the 15 idle rows) and the part of kb_control that makes CLKG, RE
+and WE. Every control line carries the macro's load: the gates of the
+blocks that the bench leaves out, and the wire of kb_macro. Row 15 is
+written and read as calibration does it: write 0, read, write 1, read.
 """
 
 import pathlib
@@ -19,6 +20,7 @@ import numpy as np
 from kondor import judge, rule, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 
 
 class BenchError(Exception):
@@ -29,8 +31,11 @@ class BenchError(Exception):
 # Sequence
 # ----------------------------------------------------------------------------
 # Four accesses on row 15 as calibration makes them: write 0, read, write 1,
-# read. The cell starts at 1 and the other 15 cells hold 0, the data that
-# leaks most onto the read bitline. Clock edges at 20, 40, 60 and 80 ns.
+# read, with clock edges at 20, 40, 60 and 80 ns. The cell starts at 1 and the
+# other 15 cells hold 0, the data that leaks most onto the read bitline. The
+# output latch starts at Q = 1, because a power-up state that already holds
+# the 0 would pass a read that failed. During each read D holds the inverse of
+# the stored bit, so a write word line that opens in a read overwrites the cell.
 
 PERIOD = 20e-9
 EDGES = [20e-9, 40e-9, 60e-9, 80e-9]
@@ -38,15 +43,37 @@ T_END = 101e-9
 CELL = "xcol.xcell15"
 SENSE = "xcol.xsense"
 
+# ----------------------------------------------------------------------------
+# Fine step around the read of 0
+# ----------------------------------------------------------------------------
+# ngspice has one maximum step for the whole run, so the read of 0 gets a
+# train of source breakpoints instead. After each breakpoint ngspice restarts
+# at a tenth of the spacing and at most doubles the step, so a 36 ps spacing
+# keeps every step in the window at 19 ps or less. The window ends where the
+# slowest ladder (code 0 at 1.6 ns, steps of 30%) would close LE.
+
+BREAK_SPACING = 36e-12
+WINDOW_START  = 0.5e-9
+WINDOW_BASE   = 2.5e-9
+WINDOW_CODE0  = 1.6e-9
+WINDOW_STEP   = 1.30
+WINDOW_MAX    = 12.5e-9
+
 DECK = """* column bench, {label}
 .include {header}
 .include {netlist}
 
 vdd      vdd  0  {vdd}
 
-* clock, gated clock taken straight from a kit buffer
+* clock and port inputs through kit buffers
 vclock   clk_src 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
-xclkbuf  clkg clk_src vdd 0 sg13g2_buf_2
+vcen     cen_src 0 0
+vwen     wen_src 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd})
+vdata    d_src   0 pwl(0 0 30n 0 30.1n {vdd} 70n {vdd} 70.1n 0)
+xbufclk  clk  clk_src vdd 0 sg13g2_buf_2
+xbufcen  cen  cen_src vdd 0 sg13g2_buf_1
+xbufwen  wen  wen_src vdd 0 sg13g2_buf_1
+xbufd    d    d_src   vdd 0 sg13g2_buf_1
 
 * code inputs
 vcode0   c0_src 0 dc {bit0}
@@ -56,16 +83,11 @@ xbufc0   c0 c0_src vdd 0 sg13g2_buf_1
 xbufc1   c1 c1_src vdd 0 sg13g2_buf_1
 xbufc2   c2 c2_src vdd 0 sg13g2_buf_1
 
-* access controls, changed on the falling edge before each access
-vre      re_src 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd} 90n {vdd} 90.1n 0)
-vwe      we_src 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0)
-vdata    d_src  0 pwl(0 0 50n 0 50.1n {vdd})
-xbufre   re re_src vdd 0 sg13g2_buf_2
-xbufwe   we we_src vdd 0 sg13g2_buf_2
-xbufd    d  d_src  vdd 0 sg13g2_buf_1
+* control, gated clock and access enables
+xcontrol clk cen wen clkg re we vdd 0 column_control
 
 * pulse generator
-xpulse   clkg c0 c1 c2 pulse pcb latch_en vdd 0 kb_wl_pulse
+xpulse   clkg c0 c1 c2 re pulse pcb latch_en vdd 0 kb_wl_pulse
 
 * row 15 driver and one driver for the 15 idle rows
 xrow     0   0   pulse re we rwl wwl vdd 0 kb_row_driver
@@ -78,7 +100,7 @@ xcol     rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
 +        wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl
 +        pcb latch_en we d q rbl wbl wblb vdd 0 kb_column
 
-* wires
+* column wires and output load
 xwire_rbl   rbl   0 cparasitic c=8f
 xwire_wbl   wbl   0 cparasitic c=8f
 xwire_wblb  wblb  0 cparasitic c=8f
@@ -87,15 +109,15 @@ xwire_wwl   wwl   0 cparasitic c=6f
 xwire_q     q     0 cparasitic c=10f
 xload_q     nq q vdd 0 sg13g2_inv_1
 
-* the other 15 columns on row 15, as their access gates
-{gates}
-* the other 15 columns on PCB and LE
-xwire_pcb   pcb   0 cparasitic c={pcb_load}f
-xwire_le    latch_en 0 cparasitic c={le_load}f
+* what the other 15 columns and 14 rows hang on the shared lines
+{loads}
 
 * trip probe, open in the transient and closed for the DC sweep
 rprobe      rbl   rbl_force 1e12
 vforce      rbl_force 0 0
+
+* breakpoints that hold the step down around the read of 0
+vwindow     window 0 pwl({window})
 
 * start state
 .ic {ic}
@@ -103,28 +125,27 @@ vforce      rbl_force 0 0
 .options reltol=1e-3
 .tran 50p {t_end} 0 0.2n
 {control}
+{control_slice}
 .end
 """
 
-SEARCH = """.control
+SEARCH_HEAD = """.control
 let found = -1
-let code = 0
-while code < 8
-  let level0 = {vdd} * (code - 2 * floor(code / 2))
-  let level1 = {vdd} * (floor(code / 2) - 2 * floor(code / 4))
-  let level2 = {vdd} * floor(code / 4)
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  run
-  meas tran q_read0 find v(q) at=60n
-  meas tran q_read1 find v(q) at=100n
-  if q_read0 < {half} & q_read1 > {half}
-    let found = code
-    break
-  end
-  let code = code + 1
-end
+repeat 1"""
+
+SEARCH_CODE = """alter vcode0 dc = {bit0}
+alter vcode1 dc = {bit1}
+alter vcode2 dc = {bit2}
+alter @vwindow[pwl] = [ {window} ]
+run
+meas tran q_read0 find v(q) at=60n
+meas tran q_read1 find v(q) at=100n
+if q_read0 < {half} & q_read1 > {half}
+  let found = {code}
+  break
+end"""
+
+SEARCH_TAIL = """end
 echo first_pass = $&found
 rusage all
 .endc"""
@@ -133,7 +154,7 @@ SAMPLE = """.control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(rbl) v({sense}.so) v(latch_en) v(pcb) v(rwl) v(wwl) v(q) v({cell}.q) v({cell}.qb)
+wrdata {waves} v(rbl) v({sense}.so) v({sense}.x) v(latch_en) v(pcb) v(rwl) v(wwl) v(q) v({cell}.q) v({cell}.qb) v(clk)
 alter rprobe = 1
 dc vforce {low} {high} 5m
 wrdata {trip} v(rbl) v({sense}.so)
@@ -141,42 +162,177 @@ rusage all
 .endc"""
 
 
-def access_gates(read, write):
-    """The gates that the other 15 columns hang on the selected word lines, one wide device for each kind."""
-    width = lambda size, count: f"{count * float(size[0].rstrip('u')):.3f}u"
-    return "\n".join([f"xgate_read   0 rwl 0 0 sg13_lv_nmos w={width(read, 15)} l={read[1]}",
-                      f"xgate_write  0 wwl 0 0 sg13_lv_nmos w={width(write, 30)} l={write[1]}"])
+# ----------------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------------
+
+DEVICE = re.compile(r"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_([np])mos\b(.*)$")
+
+
+def subckt_body(path, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not found:
+        raise BenchError(f"no subcircuit {name} in {path.name}")
+    return found[1].split(), [line.strip() for line in found[2].splitlines() if line.strip()]
+
+
+def parameter(text, name):
+    found = re.search(rf"(?i)\b{name}=(\S+?)u?(\s|$)", text)
+    if not found:
+        raise BenchError(f"device without {name}: {text.strip()}")
+    return float(found[1])
+
+
+def gate_devices(cell, gate):
+    """(kind, width um, length um) of every MOS in a cell whose gate is the given port."""
+    _, body = subckt_body(CELLS / f"{cell}.spice", cell)
+    devices = []
+    for line in body:
+        found = DEVICE.match(line)
+        if found and found[3].lower() == gate.lower():
+            devices.append((found[6].lower(), parameter(found[7], "w"), parameter(found[7], "l")))
+    if not devices:
+        raise BenchError(f"no gate on {gate} in {cell}")
+    return devices
+
+
+def macro_wire(node):
+    """Wire capacitance that kb_macro puts on a control line, in fF."""
+    text = (CELLS / "kb_macro.spice").read_text()
+    found = re.search(rf"(?im)^x\S+\s+{node}\s+VSS\s+cparasitic\s+c=(\S+?)f\s*$", text)
+    if not found:
+        raise BenchError(f"kb_macro has no wire on {node}")
+    return float(found[1])
+
+
+def gate_load(node, devices, count, vdd="vdd", vss="0"):
+    """count copies of the gates, one wide device for each kind and length, sources and drains on their rail."""
+    totals = {}
+    for kind, width, length in devices:
+        totals[(kind, length)] = totals.get((kind, length), 0.0) + count * width
+    lines = []
+    for (kind, length), width in sorted(totals.items()):
+        rail = vdd if kind == "p" else vss
+        lines.append(f"xload_{node}_{kind}{int(round(length * 1000))} {rail} {node} {rail} {rail} sg13_lv_{kind}mos "
+                     f"w={width:.3f}u l={length:.2f}u as={width * 0.34:.3f}p ad={width * 0.34:.3f}p "
+                     f"ps={2 * (width + 0.34):.2f}u pd={2 * (width + 0.34):.2f}u")
+    return lines
+
+
+def loads():
+    """Gates of the 15 other columns and 14 other row drivers, and kb_macro's wire, on every shared line."""
+    lines = []
+    for node, parts, wire in (
+            ("pulse",    [("kb_row_driver", "PULSE", 14)],                               "pulse"),
+            ("re",       [("kb_row_driver", "RE", 14)],                                  "re"),
+            ("we",       [("kb_row_driver", "WE", 14), ("kb_write_driver", "WE", 15)],   "we"),
+            ("latch_en", [("kb_precharge_sense", "LE", 15)],                             "le"),
+            ("pcb",      [("kb_precharge_sense", "PCB", 15)],                            "pcb"),
+            ("rwl",      [("kb_bitcell", "RWL", 15)],                                    None),
+            ("wwl",      [("kb_bitcell", "WWL", 15)],                                    None)):
+        devices = []
+        for cell, gate, count in parts:
+            devices += [device for device in gate_devices(cell, gate) for _ in range(count)]
+        lines += gate_load(node, devices, 1)
+        if wire:
+            lines.append(f"xwire_{node}_macro {node} 0 cparasitic c={macro_wire(wire):g}f")
+    return "\n".join(lines)
+
+
+def control_slice():
+    """kb_control cut down to its clock buffers, gating, access decode and the CEN and WEN flops.
+
+    The devices are copied from the cell, so the slice keeps its timing. The
+    flops left out stay as the load that their clock inputs put on the
+    buffers.
+    """
+    ports, body = subckt_body(CELLS / "kb_control.spice", "kb_control")
+    kept, dropped, clocks = [], 0, None
+    for line in body:
+        if line.startswith("*"):
+            continue
+        tokens = line.split()
+        if tokens[-1].lower() == "kb_control_flop":
+            clocks = (tokens[4], tokens[5])
+            if tokens[1].upper() in ("CEN", "WEN"):
+                kept.append(line)
+            else:
+                dropped += 1
+        elif DEVICE.match(line):
+            kept.append(line)
+    wanted = {"CLK", "CEN", "WEN", "CLKG", "RE", "WE", "VDD", "VSS"}
+    used = {token.upper() for line in kept for token in line.split()[1:5]} & {port.upper() for port in ports}
+    if clocks is None or not used <= wanted:
+        raise BenchError(f"kb_control no longer splits into the bench's control slice (uses {sorted(used - wanted)})")
+
+    _, flop = subckt_body(CELLS / "kb_control.spice", "kb_control_flop")
+    lines = [".subckt column_control CLK CEN WEN CLKG RE WE VDD VSS"] + kept
+    for clock, port in zip(clocks, ("CK", "CKB")):
+        devices = []
+        for line in flop:
+            found = DEVICE.match(line)
+            if found and found[3].upper() == port:
+                devices += [(found[6].lower(), parameter(found[7], "w"), parameter(found[7], "l"))] * dropped
+        lines += gate_load(clock, devices, 1, vdd="VDD", vss="VSS")
+    return "\n".join(lines + [".ends column_control"])
+
+
+# ----------------------------------------------------------------------------
+# Deck values
+# ----------------------------------------------------------------------------
+
+def window_bounds(code):
+    """Start and end of the fine-step window around the read of 0 at a code."""
+    width = min(WINDOW_BASE + WINDOW_CODE0 * WINDOW_STEP ** code, WINDOW_MAX)
+    return EDGES[1] + WINDOW_START, EDGES[1] + width
+
+
+def window_points(code):
+    start, stop = window_bounds(code)
+    count = int(np.ceil((stop - start) / BREAK_SPACING))
+    points = []
+    for index in range(count + 1):
+        points += [f"{(start + index * BREAK_SPACING) * 1e9:.3f}n", "1m" if index % 2 else "0"]
+    return " ".join(points)
 
 
 def start_state(vdd):
-    nodes = [f"v({CELL}.q)={vdd}", f"v({CELL}.qb)=0"]
+    """Cell 15 at 1, the other cells at 0, and the output latch holding a 1 that the first read must overturn.
+
+    The CEN and WEN flops start as a write leaves them. Left to the
+    operating point, one mismatch sample at ss, -20 C found none.
+    """
+    nodes = [f"v({CELL}.q)={vdd}", f"v({CELL}.qb)=0", f"v({SENSE}.x)=0", f"v({SENSE}.y)={vdd}"]
+    _, body = subckt_body(CELLS / "kb_control.spice", "kb_control")
+    for line in body:
+        tokens = line.split()
+        if tokens[-1].lower() == "kb_control_flop" and tokens[1].upper() in ("CEN", "WEN"):
+            nodes += [f"v(xcontrol.{tokens[0]}.s)={vdd}", f"v(xcontrol.{tokens[2]})=0"]
     for row in range(15):
         nodes += [f"v(xcol.xcell{row}.q)=0", f"v(xcol.xcell{row}.qb)={vdd}"]
     return " ".join(nodes)
 
 
-def access_sizes():
-    """Width and length of the read and write access devices, from the bitcell's schematic."""
-    text = (ROOT / "cells" / "kb_bitcell.spice").read_text()
-    sizes = []
-    for gate in ("RWL", "WWL"):
-        found = re.search(rf"(?im)^x\S*\s+\S+\s+{gate}\s+\S+\s+\S+\s+sg13_lv_nmos\b.*?\bw=(\S+)\s+l=(\S+)", text)
-        if not found:
-            raise BenchError(f"no {gate} access device found in cells/kb_bitcell.spice")
-        sizes.append((found[1], found[2]))
-    return sizes
+def levels(code, vdd):
+    """Code input voltages, least significant bit first."""
+    return {f"bit{index}": vdd * ((code >> index) & 1) for index in range(3)}
 
 
-def latch_hold(t, le, pcb, vdd, le_falls, stop):
-    """Time from LE falling to PCB falling (precharge back on), which the latch must outlast."""
-    low = pcb < vdd / 2
-    after = np.flatnonzero((t > le_falls) & (t < stop) & low)
-    if not after.size:
-        raise BenchError("PCB does not fall after LE in the read cycle")
-    index = after[0]
-    fraction = (pcb[index - 1] - vdd / 2) / (pcb[index - 1] - pcb[index])
-    return t[index - 1] + fraction * (t[index] - t[index - 1]) - le_falls
+def nominal_header(text):
+    """The header with every mismatch section exchanged for its nominal one."""
+    return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
 
+
+def deck_values(netlist, vdd, code):
+    return dict(netlist=netlist, vdd=vdd, t_end=f"{T_END * 1e9:g}n", loads=loads(), ic=start_state(vdd),
+                window=window_points(code), control_slice=control_slice(), **levels(code, vdd))
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 
 def run_ngspice(deck, folder, name):
     """Run one deck in folder; any ngspice error ends the bench."""
@@ -197,20 +353,28 @@ def cpu_seconds(log):
     return sum(float(value) for value in found)
 
 
-def levels(code, vdd):
-    """Code input voltages, least significant bit first."""
-    return {f"bit{index}": vdd * ((code >> index) & 1) for index in range(3)}
+def latch_hold(t, le, pcb, vdd, le_falls, stop):
+    """Time from LE falling to PCB falling (precharge back on), which the latch must outlast."""
+    low = pcb < vdd / 2
+    after = np.flatnonzero((t > le_falls) & (t < stop) & low)
+    if not after.size:
+        raise BenchError("PCB does not fall after LE in the read cycle")
+    index = after[0]
+    fraction = (pcb[index - 1] - vdd / 2) / (pcb[index - 1] - pcb[index])
+    return t[index - 1] + fraction * (t[index] - t[index - 1]) - le_falls
 
 
-def nominal_header(text):
-    """The header with every mismatch section exchanged for its nominal one."""
-    return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
-
-
-def deck_values(netlist, vdd):
-    read_size, write_size = access_sizes()
-    return dict(netlist=netlist, vdd=vdd, t_end=f"{T_END * 1e9:g}n", gates=access_gates(read_size, write_size),
-                pcb_load=15 * 2, le_load=15 * 2, ic=start_state(vdd))
+def read_access(t, clk, q, vdd, window):
+    """CLK at 50% to the last crossing of Q at 50% inside one read's period."""
+    start, stop = window
+    inside = (t >= start - PERIOD / 4) & (t <= stop)
+    times, level = t[inside], vdd / 2
+    edge = waves.crossings(times, clk[inside], level, rising=True)
+    moves = [when for when in waves.crossings(times, q[inside], level) if edge.size and when > edge[0]]
+    edge = list(edge)
+    if not edge or not moves:
+        raise BenchError(f"no clock edge or no move of Q in the read from {start * 1e9:.1f} ns")
+    return moves[-1] - edge[0]
 
 
 def find_code(folder, header, netlist, vdd, name="search"):
@@ -218,8 +382,10 @@ def find_code(folder, header, netlist, vdd, name="search"):
 
     Returns (first pass or -1, chosen code, flagged, CPU seconds).
     """
-    deck = DECK.format(label="code search", header=header, control=SEARCH.format(half=vdd / 2, vdd=vdd),
-                       **levels(0, vdd), **deck_values(netlist, vdd))
+    steps = [SEARCH_CODE.format(code=code, half=vdd / 2, window=window_points(code), **levels(code, vdd))
+             for code in range(8)]
+    control = "\n".join([SEARCH_HEAD] + steps + [SEARCH_TAIL])
+    deck = DECK.format(label="code search", header=header, control=control, **deck_values(netlist, vdd, 0))
     log = run_ngspice(deck, folder, name)
     found = re.search(r"(?m)^first_pass = (-?\d+)", log)
     if not found:
@@ -233,40 +399,55 @@ def find_code(folder, header, netlist, vdd, name="search"):
 def judge_sample(folder, header, netlist, vdd, code, name="sample"):
     """Write and read row 15 at code on the given models, and judge both reads, both writes and Q.
 
-    Each read is judged within its own clock period, and a wrong Q at the
-    next clock edge counts as a failure too.
+    Each read is judged within its own clock period against the bitline
+    level at which the latch node x crossed, and a wrong Q at the next clock
+    edge or a cell that loses its bit during a read counts as a failure too.
     """
     deck = DECK.format(label=name, header=header,
                        control=SAMPLE.format(waves=f"{name}_waves.txt", trip=f"{name}_trip.txt", sense=SENSE, cell=CELL,
-                                             low=f"{0.25 * vdd:.4f}", high=f"{0.85 * vdd:.4f}"),
-                       **levels(code, vdd), **deck_values(netlist, vdd))
+                                             low=f"{0.40 * vdd:.4f}", high=f"{0.70 * vdd:.4f}"),
+                       **deck_values(netlist, vdd, code))
     log = run_ngspice(deck, folder, name)
     trace = waves.read(folder / f"{name}_waves.txt")
     sweep = waves.read(folder / f"{name}_trip.txt")
-    t, rbl, so, le, pcb = trace.time, trace["rbl"], trace[f"{SENSE}.so"], trace["latch_en"], trace["pcb"]
+    t, rbl, x, le, pcb = trace.time, trace["rbl"], trace[f"{SENSE}.x"], trace["latch_en"], trace["pcb"]
     q, qb = trace[f"{CELL}.q"], trace[f"{CELL}.qb"]
+    read0, read1 = (EDGES[1], EDGES[2]), (EDGES[3], EDGES[3] + PERIOD)
 
-    # DC trip and the level at which the read of 0 switched
+    # DC trip and the bitline level at which the latch node took the 0
     trip = judge.trip_point(sweep["rbl"], sweep[f"{SENSE}.so"])
-    switched = judge.switching_point(t, rbl, so, vdd, (EDGES[1], EDGES[1] + PERIOD))
+    switched = judge.switching_point(t, rbl, x, vdd, read0)
 
     # writes at the end of their cycles, reads within their own periods
     writes = [judge.write_levels(t, q, qb, 0, EDGES[1], vdd), judge.write_levels(t, q, qb, 1, EDGES[3], vdd)]
-    reads = [judge.read_margin(t, rbl, le, min(trip, switched), vdd, 0, window=(EDGES[1], EDGES[1] + PERIOD)),
-             judge.read_margin(t, rbl, le, max(trip, switched), vdd, 1, window=(EDGES[3], EDGES[3] + PERIOD))]
+    reads = [judge.read_margin(t, rbl, le, min(trip, switched), vdd, 0, window=read0),
+             judge.read_margin(t, rbl, le, max(trip, switched), vdd, 1, window=read1)]
+    kept = [judge.write_levels(t, q, qb, 0, EDGES[2], vdd), judge.write_levels(t, q, qb, 1, T_END, vdd)]
 
-    # read data at the output
+    # latch node settled ahead of LE, inside the fine-step window
+    slacks = [judge.latch_slack(t, x, le, vdd, 1, window=read0), judge.latch_slack(t, x, le, vdd, 0, window=read1)]
+    start, stop = window_bounds(code)
+    opened = t[np.flatnonzero((t > EDGES[1]) & (le > vdd / 2))[0]]
+    if not start < opened < reads[0].t_le_fall < stop - 4 * BREAK_SPACING:
+        raise BenchError(f"LE is open from {opened * 1e9:.3f} to {reads[0].t_le_fall * 1e9:.3f} ns, outside the "
+                         f"fine-step window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+    # read data at the output, and the access as the macro bench takes it
     output = trace["q"]
+    access = max(read_access(t, trace["clk"], output, vdd, window) for window in (read0, read1))
     q_errors = int(np.interp(EDGES[2], t, output) > vdd / 2) + int(np.interp(EDGES[3] + PERIOD, t, output) < vdd / 2)
 
     return {
-        "failures": sum(not item.passed for item in writes + reads) + q_errors,
+        "failures": sum(not item.passed for item in writes + reads + kept) + q_errors,
         "q_errors": q_errors,
+        "read_disturbs": sum(not item.passed for item in kept),
         "read_margin_mv": judge.worst(reads).margin_mv,
         "write_level_pct": min(min(item.high_pct, 100 - item.low_pct) for item in writes),
         "trip_v": trip,
         "switch_v": switched,
+        "le_slack_ps": min(slacks) * 1e12,
         "latch_hold_ps": latch_hold(t, le, pcb, vdd, reads[0].t_le_fall, EDGES[2]) * 1e12,
+        "t_access_ns": access * 1e9,
         "cpu_s": cpu_seconds(log),
     }
 

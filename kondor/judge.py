@@ -182,6 +182,45 @@ def switching_point(time, rbl, so, vdd, window):
     return float(np.interp(rises[inside][0], time, rbl))
 
 
+def latch_slack(time, x, le, vdd, expected, window):
+    """Time from the latch node's last crossing to its read value until LE falls, in s.
+
+    LE must rise and fall once in the window. A node that already holds the
+    read value when LE rises has all of the open time as slack. A node that
+    crosses only after LE has fallen gives a negative slack, measured to that
+    crossing, and one that never reaches the value gives the fall less the
+    end of the window.
+    """
+    vdd = _supply(vdd)
+    expected = _bit("expected", expected)
+    time, (x, le) = _traces(time, x=x, le=le)
+    start, stop = (_scalar("window", bound) for bound in window)
+    t_fall = le_fall(time, le, vdd, (start, stop))
+    half = vdd / 2
+
+    index = np.flatnonzero((le[:-1] <= half) & (le[1:] > half))
+    fraction = (half - le[index]) / (le[index + 1] - le[index])
+    rises = time[index] + fraction * (time[index + 1] - time[index])
+    rises = rises[(rises >= start) & (rises < t_fall)]
+    if rises.size != 1:
+        raise JudgeError(f"LE rises {rises.size} times before its fall in the window, not once")
+    t_rise = float(rises[0])
+
+    inside = (time >= t_rise) & (time <= stop)
+    if not inside.any():
+        raise JudgeError("the window holds no point after LE rises")
+    side = x > half if expected else x < half
+    if not side[inside][-1]:
+        return t_fall - stop
+    index = np.flatnonzero(side[:-1] != side[1:])
+    index = index[(time[index + 1] > t_rise) & (time[index] < stop)]
+    if not index.size:
+        return t_fall - t_rise
+    i = index[-1]
+    t_cross = float(time[i] + (half - x[i]) / (x[i + 1] - x[i]) * (time[i + 1] - time[i]))
+    return t_fall - max(t_cross, t_rise)
+
+
 # ----------------------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------------------

@@ -134,3 +134,12 @@ def read(path, names=None):
     for name in names or ():
         waves[name]
     return waves
+
+
+def crossings(t, v, level, rising=None):
+    """Times at which v crosses level, in one direction or both, by linear interpolation."""
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1]) if rising is None else (
+        np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:]))
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])

@@ -305,3 +305,68 @@ def test_sense_that_never_switched_fails_a_read_of_zero():
     time, rbl, le = read_cycle(0.34)
     result = judge.read_margin(time, rbl, le, 0.0, VDD, 0)
     assert not result.passed and result.margin_mv < 0
+
+
+# ----------------------------------------------------------------------------
+# Latch node ahead of LE
+# ----------------------------------------------------------------------------
+
+def latch_read(x_cross, start_high=False):
+    """LE high from 0.5 to 2.5 ns (VDD/2 points); x crosses VDD/2 at x_cross ns with a 100 ps ramp."""
+    time, _, le = read_cycle(0.34)
+    low, high = (VDD, 0.0) if start_high else (0.0, VDD)
+    x = np.interp(time, np.array([0, x_cross - 0.05, x_cross + 0.05, 5]) * NS, [low, low, high, high])
+    return time, x, le
+
+
+def test_latch_slack_known_value():
+    # x rises through 0.45 V at 1.9 ns, LE falls at 2.5 ns
+    time, x, le = latch_read(1.9)
+    assert judge.latch_slack(time, x, le, VDD, 1, (0, 5 * NS)) == pytest.approx(600e-12, abs=1e-14)
+
+
+def test_latch_slack_late_crossing_is_negative():
+    # the node crosses 200 ps after LE has fallen, held only by regeneration
+    time, x, le = latch_read(2.7)
+    assert judge.latch_slack(time, x, le, VDD, 1, (0, 5 * NS)) == pytest.approx(-200e-12, abs=1e-14)
+
+
+def test_latch_slack_falling_node():
+    time, x, le = latch_read(1.0, start_high=True)
+    assert judge.latch_slack(time, x, le, VDD, 0, (0, 5 * NS)) == pytest.approx(1.5e-9, abs=1e-14)
+    # the same node read as a 1 never gets there, so the slack is the fall less the window end
+    assert judge.latch_slack(time, x, le, VDD, 1, (0, 5 * NS)) == pytest.approx(-2.5e-9, abs=1e-14)
+
+
+def test_latch_slack_node_already_there():
+    # x is high from the previous read, so the whole open time is slack
+    time, x, le = latch_read(0.2)
+    assert judge.latch_slack(time, x, le, VDD, 1, (0, 5 * NS)) == pytest.approx(2.0e-9, abs=1e-14)
+
+
+def test_latch_slack_orders_two_reads():
+    early = judge.latch_slack(*latch_read(1.2), VDD, 1, (0, 5 * NS))
+    late = judge.latch_slack(*latch_read(2.2), VDD, 1, (0, 5 * NS))
+    assert min(early, late) == min(late, early) == late
+    assert late == pytest.approx(300e-12, abs=1e-14) and early == pytest.approx(1.3e-9, abs=1e-14)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "no_fall", "no_rise", "expected", "window"])
+def test_garbled_latch_slack_raises(garble):
+    time, x, le = latch_read(1.9)
+    expected, window = 1, (0, 5 * NS)
+    if garble == "nan":
+        x = x.copy()
+        x[1000] = np.nan
+    elif garble == "short":
+        x = x[:-1]
+    elif garble == "no_fall":
+        le = np.where(time > NS, VDD, le)
+    elif garble == "no_rise":
+        le = np.where(time < 2 * NS, VDD, le)
+    elif garble == "expected":
+        expected = None
+    elif garble == "window":
+        window = (3 * NS, 5 * NS)
+    with pytest.raises(judge.JudgeError):
+        judge.latch_slack(time, x, le, VDD, expected, window)

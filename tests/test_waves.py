@@ -62,3 +62,16 @@ def test_garbled_file_raises(name, message):
 def test_disagreeing_time_columns_raise():
     with pytest.raises(waves.WaveformError, match="disagree"):
         waves.read(CASES / "wrdata_pairs_disagree.txt", ["v(rbl)", "v(le)"])
+
+
+def test_crossings_interpolate_each_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert waves.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25])
+    assert waves.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+    assert waves.crossings(t, v, 0.25) == pytest.approx([0.25, 2.75])
+
+
+def test_flat_trace_has_no_crossing():
+    t = np.linspace(0, 1, 5)
+    assert waves.crossings(t, np.full(5, 0.9), 0.45).size == 0
