@@ -10,13 +10,13 @@
 * ----------------------------------------------------------------------------
 * The clock starts once the supplies are up and reset is released three
 * cycles later. The clock gate closes when the checker raises done, which it
-* does by its 160-cycle cap at the latest, so the tail shows the standby
+* does by its 140-cycle cap at the latest, so the tail shows the standby
 * current with CLK low and every precharge on.
 
 .param tramp  = 200n
 .param tfirst = 210n
 .param trel   = 265n
-.param tend   = 3640n
+.param tend   = 3240n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -154,11 +154,11 @@ xwire_q15 q15 0 cparasitic c=10f
 .tran 1n {tend} 0 0.25n uic
 
 .control
-save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le)
+save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro_waves.txt v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le)
+wrdata macro_waves.txt v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 rusage all
 .endc
 

@@ -7,7 +7,7 @@ current_design kb_cal_fsm
 set clk_period   20.0
 set port_delay   [expr {0.2 * $clk_period}]
 set access_max   8.0
-set access_min   1.0
+set access_min   0.0
 
 # ----------------------------------------------------------------------------
 # Clock
@@ -48,7 +48,9 @@ set_output_delay $port_delay -clock clk $user_outputs
 # ----------------------------------------------------------------------------
 # The macro samples its inputs on the rising edge, half a period after the
 # sequencer drives them on the falling edge. Q is valid within the read access
-# limit of 8 ns after the macro's rising edge and is held for at least 1 ns.
+# limit of 8 ns after the macro's rising edge and is taken on the falling
+# edge. Q can start to move as soon as a read opens the output latch, so its
+# minimum delay is zero and the falling-edge capture carries the hold.
 
 set macro_inputs  [get_ports {m_q[*]}]
 set macro_outputs [get_ports {m_cen m_wen m_a[*] m_d[*] m_code[*]}]

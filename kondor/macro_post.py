@@ -7,7 +7,9 @@ Access time is CLK at 50% to the last crossing of Q15 at 50% on every march
 read that moves Q15, and the slowest one is reported with its stage delays. Energy is taken from
 the macro's own supply over each march cycle and averaged over reads and
 writes separately before the two are averaged. Leakage is the mean supply
-current over the last 50 ns of the idle tail, shared over 256 bits.
+current over the last 50 ns of the idle tail, shared over 256 bits. The
+write word lines are judged in every read cycle from its rising edge to the
+next, by their highest level over the sixteen rows.
 """
 
 import os
@@ -20,6 +22,7 @@ import numpy as np
 from kondor import rule, waves
 
 BITS = 256
+ROWS = 16
 TAIL = 50e-9
 
 
@@ -35,15 +38,6 @@ def logged(log, name):
     return int(found[-1])
 
 
-def crossings(t, v, level, rising):
-    """Times at which v crosses level in one direction, by linear interpolation."""
-    above = v >= level
-    index = np.flatnonzero(above[1:] != above[:-1]) if rising is None else (
-        np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:]))
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
 def first_after(times, start, stop):
     inside = times[(times > start) & (times < stop)]
     return inside[0] if inside.size else None
@@ -51,9 +45,9 @@ def first_after(times, start, stop):
 
 def access_times(trace, vdd):
     t, clk, q = trace["time"], trace["v(clk)"], trace["v(q15)"]
-    edges = crossings(t, clk, vdd / 2, rising=True)
+    edges = waves.crossings(t, clk, vdd / 2, rising=True)
     march, wen, cen = (np.interp(edges, t, trace[name]) > vdd / 2 for name in ("v(march)", "v(wen_m)", "v(cen_m)"))
-    q_moves = crossings(t, q, vdd / 2, rising=None)
+    q_moves = waves.crossings(t, q, vdd / 2, rising=None)
     reads = []
     for edge, next_edge, in_march, is_read, idle in zip(edges, np.append(edges[1:], np.inf), march, wen, cen):
         if in_march and is_read and not idle:
@@ -77,7 +71,7 @@ def stage_delays(trace, vdd, edge):
                                        ("rwl", "v(xmacro.rwl15)", 0.9, True),
                                        ("rbl", "v(xmacro.rbl15)", 0.6, False),
                                        ("q", "v(q15)", 0.5, None)):
-        found = first_after(crossings(t, trace[name], level * vdd, rising), points[-1][1] if label != "q" else edge, stop)
+        found = first_after(waves.crossings(t, trace[name], level * vdd, rising), points[-1][1] if label != "q" else edge, stop)
         if found is None:
             return {}
         points.append((label, found))
@@ -94,6 +88,22 @@ def energies(trace, edges, march, wen, cen):
     if not reads.size or not writes.size:
         raise BenchError("the march window holds no read or no write cycle")
     return reads.mean(), writes.mean()
+
+
+def write_lines_in_reads(trace, vdd, edges, wen, cen):
+    """Highest write word line in any read cycle, in percent of the supply."""
+    t = trace["time"]
+    lines = np.max([trace[f"v(xmacro.wwl{row})"] for row in range(ROWS)], axis=0)
+    highest = None
+    for edge, next_edge, is_read, idle in zip(edges[:-1], edges[1:], wen[:-1], cen[:-1]):
+        if is_read and not idle:
+            window = (t >= edge) & (t < next_edge)
+            if window.any():
+                level = lines[window].max()
+                highest = level if highest is None else max(highest, level)
+    if highest is None:
+        raise BenchError("no read cycle was found for the write word lines")
+    return highest / vdd * 100
 
 
 def leakage(trace):
@@ -124,6 +134,10 @@ def main():
             break
     for name, value in stages.items():
         print(f"{name} = {value:.4f}")
+    if stages:
+        print(f"t_path_ns = {sum(stages.values()) - stages['t_clkg_ns']:.4f}")
+
+    print(f"wwl_read_max_pct = {write_lines_in_reads(trace, vdd, edges, wen, cen):.2f}")
 
     read_energy, write_energy = energies(trace, edges, march, wen, cen)
     print(f"e_read_pj = {read_energy * 1e12:.4f}")

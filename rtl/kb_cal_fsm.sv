@@ -65,7 +65,7 @@ module kb_cal_fsm (
     logic        pipe2_read, pipe2_last, pipe2_inv;
     logic [2:0]  pipe2_code;
 
-    // Rising-edge domain
+    // Read data, taken on the falling edge
     logic [15:0] q_sample;
 
     // ------------------------------------------------------------------------
@@ -74,8 +74,8 @@ module kb_cal_fsm (
     // The user port is a plain multiplexer, so its setup and hold are to the
     // macro's own rising edge. Only the state machine's drive is registered.
     // The code changes on the falling edge that issues the access it is meant
-    // for, so a pulse that runs past the falling edge of its own cycle (codes
-    // 6 and 7 at the slow corner) finishes at the next access's code.
+    // for, and the macro captures it on the rising edge with the address, so
+    // a pulse that runs past the falling edge keeps its own code.
 
     assign m_cen  = busy ? fsm_cen : u_cen;
     assign m_wen  = busy ? fsm_wen : u_wen;
@@ -88,9 +88,11 @@ module kb_cal_fsm (
     // Read data capture
     // ------------------------------------------------------------------------
     // A read issued on a falling edge is captured by the macro on the next
-    // rising edge, and its Q is taken on the rising edge after that.
+    // rising edge, and its Q is taken on the falling edge after that, 10 ns
+    // into the access. Q then holds until the next read opens the latch, so
+    // the hold of q_sample does not rest on the macro's fastest Q.
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             q_sample <= '0;
         else
@@ -116,7 +118,7 @@ module kb_cal_fsm (
     // Read judgement
     // ------------------------------------------------------------------------
     // The access in pipe2 was issued two falling edges ago, so its Q is the
-    // one taken on the rising edge just passed. An unknown Q fails.
+    // one taken on the falling edge before. An unknown Q fails.
 
     logic q_match, judge_first, judge_last, code_pass;
 
@@ -296,7 +298,9 @@ module kb_cal_fsm (
             if (issue) begin
                 fsm_cen    <= 1'b0;
                 fsm_wen    <= !issue_write;
-                fsm_d      <= issue_inv ? ~PATTERN : PATTERN;
+                // A read drives the inverse of the word it expects, so a
+                // write word line that opens in a read corrupts the word.
+                fsm_d      <= (issue_inv ^ !issue_write) ? ~PATTERN : PATTERN;
                 code_reg   <= issue_code;
                 pipe1_read <= !issue_write;
                 pipe1_last <= issue_last;

@@ -20,7 +20,7 @@
 `timescale 1ns/1ps
 
 module kb_bench_top #(
-    parameter int CYCLE_CAP = 160
+    parameter int CYCLE_CAP = 140
 ) (
     input  wire  [17:0] din,
     output logic [28:0] dout
@@ -94,7 +94,9 @@ module kb_bench_top #(
     // ------------------------------------------------------------------------
     // Checkerboard to all words, then up: read each word and write its
     // inverse, then down: read every inverse. Two words that share a row
-    // disagree on the up pass, whichever of them the decoder favours.
+    // disagree on the up pass, whichever of them the decoder favours. A read
+    // drives D with the inverse of the word it expects, so a write word line
+    // that opens in a read overwrites the word.
 
     function automatic logic [15:0] checkerboard(input logic [3:0] word);
         return word[0] ? 16'h5555 : 16'hAAAA;
@@ -170,7 +172,7 @@ module kb_bench_top #(
                 u_cen      <= 1'b0;
                 u_wen      <= march_read;
                 u_a        <= march_word;
-                u_d        <= march_data;
+                u_d        <= march_read ? ~march_data : march_data;
                 pipe1_read <= march_read;
                 pipe1_want <= march_data;
                 march      <= 1'b1;
@@ -188,6 +190,33 @@ module kb_bench_top #(
                     sweep_req <= 1'b0;
             end
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Q in write and deselected cycles
+    // ------------------------------------------------------------------------
+    // Q must hold the last read word until the next read. The access type is
+    // the one that the macro took at the last rising edge.
+
+    logic        cycle_read;
+    logic [15:0] q_last;
+    int unsigned q_write_changes;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            cycle_read <= 1'b0;
+        else
+            cycle_read <= !m_cen && m_wen;
+
+    initial q_write_changes = 0;
+
+    always @(posedge rst_n)
+        q_last = m_q;
+
+    always @(m_q) begin
+        if (rst_n === 1'b1 && !done && !cycle_read)
+            q_write_changes += bit_misses(m_q, q_last);
+        q_last = m_q;
     end
 
     // ------------------------------------------------------------------------
@@ -252,6 +281,7 @@ module kb_bench_top #(
                 $display("cal_fail = %0d", cal_seen ? cal_failed : 1'b1);
                 $display("sweep_map = %0d", sweep_map);
                 $display("bench_cycles = %0d", bench_cycles);
+                $display("q_write_changes = %0d", q_write_changes);
                 done <= 1'b1;
             end
         end

@@ -9,8 +9,10 @@
 // ----------------------------------------------------------------------------
 // Inputs are taken on the rising edge. A read's Q goes unknown 1 ns later
 // and is valid 8 ns after the edge, so a compare taken one edge early or
-// late sees X. A code whose bit in pass_map is clear fails in the way
-// fail_mode selects.
+// late sees X, and Q holds through writes. A code whose bit in pass_map is
+// clear fails in the way fail_mode selects. WRITE_IN_READ models a write
+// word line that opens in a read and wins over the read, and Q_IN_WRITES a
+// latch that opens in every access.
 
 module kb_smoke_macro #(
     parameter logic [7:0] PASS_MAP   = 8'hFF,
@@ -18,7 +20,9 @@ module kb_smoke_macro #(
     parameter int         ALIAS_TO   = -1,
     parameter int         STUCK_WORD = -1,
     parameter int         STUCK_BIT  = 0,
-    parameter bit         DEAD_Q     = 1'b0
+    parameter bit         DEAD_Q        = 1'b0,
+    parameter bit         WRITE_IN_READ = 1'b0,
+    parameter bit         Q_IN_WRITES   = 1'b0
 ) (
     input  logic        clk,
     input  logic        cen,
@@ -71,8 +75,11 @@ module kb_smoke_macro #(
                     word[row] = {d[15:1], d[0] & word[row][0]};
                 if (row == STUCK_WORD)
                     word[row][STUCK_BIT] = 1'b0;
-                q <= #1 16'hxxxx;
+                if (Q_IN_WRITES)
+                    q <= #1 16'hFFFF;
             end else begin
+                if (WRITE_IN_READ)
+                    word[row] = d;
                 data = word[row];
                 if (!good && fail_mode == READ_FAIL)
                     data = data ^ 16'h0100;
@@ -395,7 +402,7 @@ module kb_fsm_smoke;
     // Bench checker with a behavioural macro
     // ------------------------------------------------------------------------
 
-    `define BENCH(NAME, CAP, RELEASE, MAP, FROM, TO, WORD, BIT, DEAD) \
+    `define BENCH(NAME, CAP, RELEASE, MAP, FROM, TO, WORD, BIT, DEAD, WIR, QW) \
         logic        NAME``_rst_n = 1'bx; \
         logic [15:0] NAME``_q; \
         logic [28:0] NAME``_dout; \
@@ -406,21 +413,24 @@ module kb_fsm_smoke;
         ); \
         kb_smoke_macro #( \
             .PASS_MAP(MAP), .ALIAS_FROM(FROM), .ALIAS_TO(TO), \
-            .STUCK_WORD(WORD), .STUCK_BIT(BIT), .DEAD_Q(DEAD) \
+            .STUCK_WORD(WORD), .STUCK_BIT(BIT), .DEAD_Q(DEAD), \
+            .WRITE_IN_READ(WIR), .Q_IN_WRITES(QW) \
         ) NAME``_macro ( \
             .clk(clk), .cen(NAME``_dout[0]), .wen(NAME``_dout[1]), .a(NAME``_dout[5:2]), \
             .d(NAME``_dout[21:6]), .code(NAME``_dout[24:22]), .q(NAME``_q) \
         );
 
-    `BENCH(bench_good,    160, 43, 8'hF0, -1, -1, -1, 0, 1'b0)
-    `BENCH(bench_slow,    160, 53, 8'hC0, -1, -1, -1, 0, 1'b0)
-    `BENCH(bench_slow2,   160, 43, 8'hC0, -1, -1, -1, 0, 1'b0)
-    `BENCH(bench_alias,   160, 43, 8'hF0, 13,  5, -1, 0, 1'b0)
-    `BENCH(bench_stuck,   160, 43, 8'hF0, -1, -1,  9, 7, 1'b0)
-    `BENCH(bench_nopass,  160, 43, 8'h00, -1, -1, -1, 0, 1'b0)
-    `BENCH(bench_dead,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b1)
-    `BENCH(bench_capped,   50, 43, 8'hF0, -1, -1, -1, 0, 1'b0)
-    `BENCH(bench_fast,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b0)
+    `BENCH(bench_good,    160, 43, 8'hF0, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_slow,    160, 53, 8'hC0, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_slow2,   160, 43, 8'hC0, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_alias,   160, 43, 8'hF0, 13,  5, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_stuck,   160, 43, 8'hF0, -1, -1,  9, 7, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_nopass,  160, 43, 8'h00, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_dead,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b1, 1'b0, 1'b0)
+    `BENCH(bench_capped,   50, 43, 8'hF0, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_fast,    160, 43, 8'hFF, -1, -1, -1, 0, 1'b0, 1'b0, 1'b0)
+    `BENCH(bench_wwl,     160, 43, 8'hF0, -1, -1, -1, 0, 1'b0, 1'b1, 1'b0)
+    `BENCH(bench_qwrite,  160, 43, 8'hF0, -1, -1, -1, 0, 1'b0, 1'b0, 1'b1)
 
     int march_high = 0;
     always @(posedge clk)
@@ -449,7 +459,7 @@ module kb_fsm_smoke;
                                                                    : bench_slow2.bench_cycles;
         $display("bench: worst bench_cycles = %0d, cal_cycles = %0d and %0d",
                  worst, bench_slow.cal_cycles, bench_slow2.cal_cycles);
-        check("bench slow: within the cap", worst < 160);
+        check("bench slow: within the macro bench's cap", worst < 140);
 
         check("bench alias: caught", bench_alias.bit_errors > 0);
         check("bench stuck bit: exactly one error", bench_stuck.bit_errors == 1);
@@ -459,6 +469,10 @@ module kb_fsm_smoke;
         check("bench dead Q: every bit counted", bench_dead.bit_errors == 512);
         check("bench capped: every bit counted", bench_capped.bit_errors == 512);
         check("bench capped: stops at the cap", bench_capped.bench_cycles == 50 && bench_capped.done);
+        check("bench good: Q held in writes", bench_good.q_write_changes == 0);
+        check("bench write in read: caught",
+              bench_wwl.bit_errors > 0 && bench_wwl.cal_failed && bench_wwl.cal_code == 3'd7);
+        check("bench Q in writes: counted", bench_qwrite.q_write_changes > 0);
         bench_finished = 1'b1;
     end
 
