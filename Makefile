@@ -3,14 +3,15 @@
 # ============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/kondor_buffer.toml
 VVP     := build/rtl/kb_bench_top.vvp
 RTL     := rtl/kb_cal_fsm.sv
 BENCHTOP:= tb/kb_bench_top.sv
 
-.PHONY: all rtl netlists netlists-check test macro-tt signoff clean
+.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc signoff clean
 
-all: rtl netlists-check
+all: rtl netlists-check layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -21,6 +22,12 @@ rtl: $(VVP)
 $(VVP): $(RTL) $(BENCHTOP)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s kb_bench_top $(BENCHTOP) $(RTL)
+
+layout:
+	$(PYTHON_EXE) layout/kb_column.py
+
+layout-png:
+	$(PYTHON_EXE) layout/kb_column.py --png
 
 netlists:
 	$(PYTHON) tools/netlists.py
@@ -37,6 +44,10 @@ test: all
 
 macro-tt: all
 	signoff sim $(CONFIG) macro --corner tt
+
+# mismatch on top of drift, too long for CI
+drift-mc: all
+	signoff sim sweeps/drift_mc.toml drift_mc
 
 signoff: all
 	signoff run $(CONFIG)
