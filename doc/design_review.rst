@@ -176,9 +176,8 @@ Mismatch on top of drift, and the two other ends of the range (1.32 V at
 5 Review of the first landing
 =============================
 
-The first landed tree was read and run once more, and the finding that this
-tree acts on is given in the table below. The other findings of that review
-(R1, R2 and R4 to R11) are not taken yet and stand in ``signoff/pending``.
+The first landed tree was read and run once more, and its findings are given
+in the table below with the fix that this tree carries.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +203,94 @@ tree acts on is given in the table below. The other findings of that review
        end at all eleven conditions (README, section 2.2). Mended. Its CPU
        time, about 50 minutes a run, is still twice its budget of 25 minutes
        at ss, -20 C, 0.9 V.
+   * - R1
+     - kb_wl_pulse took CODE straight from the state machine, which changes
+       it on the falling edge, so a code-7 pulse at the slow corner finished
+       at the next access's code.
+     - serious
+     - CODE is captured in kb_control with the address on the rising edge.
+       The code decoder and starved delay were rebuilt so that the selects
+       settle before the ramp starts (design notes, section 1).
+     - pulse_ladder row ``code_change_in_access``: a code-7 access whose CODE
+       goes to 0 at the falling edge keeps the code-7 width within 2%, met
+       at every corner and supply end (at most 0.03%). The ladder deck now
+       drives the real kb_control. Fixed.
+   * - R2
+     - LE opened in every access, so Q showed 1 after each write.
+     - serious
+     - LE's gate takes PULSE, RE and the early ramp detector, so the latch
+       opens only in reads.
+     - pulse_ladder rows ``le_shut_in_write`` and ``le_shut_deselected``
+       (LE below 0.04% of VDD, every corner and supply end); macro row
+       ``q_held_in_writes`` counts Q bits that change in write or deselected
+       cycles in the checker, at every macro condition. Fixed.
+   * - R4
+     - The read was judged on the sense output so, while the latch node x
+       lagged it by about 0.1 ns through a weak pass gate at 0.9 V, ss,
+       -20 C.
+     - serious
+     - x is driven by its own clocked inverter from RBL. The read is judged
+       where x crosses, and the column bench keeps its step at 19 ps or less
+       around the read of 0.
+     - column_mc row ``le_slack``: LE falls at least 100 ps after x crosses,
+       in every sample at ss, -20 and 85 C and ff, -20 and 85 C, 0.9 V
+       (510 ps on the nominal column at ss, -20 C). Fixed.
+   * - R5
+     - A part calibrated hot on the high rail and run cold on the low rail
+       reads at its first passing code, and the drift row judged only the
+       nominal column.
+     - serious
+     - Mismatch samples are judged cold at the code found hot
+       (``make drift-mc``, outside CI).
+     - Open: see the pending list for the samples run so far.
+   * - R6
+     - The flow's constraint claimed that Q holds for 1.0 ns after the
+       clock edge, which no run measured.
+     - serious
+     - The state machine takes Q on the falling edge, and the constraint
+       gives Q a minimum delay of zero.
+     - Flow rows at the slow and fast Liberty with 5% derate, met (setup
+       slack 1.90 and 1.85 ns). Fixed.
+   * - R7
+     - Every bench drove D with the word being read, so a write word line
+       that opened in a read was invisible.
+     - serious
+     - D is the inverse of the expected word in every read, in the state
+       machine, the macro checker and the column bench.
+     - Macro row ``wwl_low_in_reads`` (every write word line below 10% of
+       VDD in every read cycle, every macro condition); Icarus self-check
+       with a macro whose write wins over a read. Fixed.
+   * - R8
+     - The column bench drove PULSE and LE with a fraction of the macro's
+       load and CLKG, RE and WE with ideal timing.
+     - serious
+     - The column bench hangs the gates of the blocks that it leaves out,
+       read from the cells, and kb_macro's wires on every shared line, and
+       takes CLKG, RE and WE from a slice of kb_control.
+     - Every column_mc row. Own goal ``access_match_slow_pct`` compares the
+       column bench's read access with the macro's at 0.9 V, ss, -20 C.
+       Fixed.
+   * - R9
+     - Q follows the open latch in a read, so in a read of 0 it can rise
+       with LE and fall once RBL has discharged.
+     - minor
+     - Q is undefined from CLK until the read access time in a read. The
+       access is measured at the last crossing of Q.
+     - Stated in the README, section 1. Answered.
+   * - R10
+     - A column_mc sample took up to 43 CPU s at ss, -20 C.
+     - minor
+     - No cut was found that keeps every check. The repeated code search
+       is the main cost.
+     - Open, listed with its figure.
+   * - R11
+     - The ladder assumed 0.5 ns from CLK to CLKG, its dummy word line had
+       half the load of a real one, kb_macro had no wire on CLKG or the
+       code, and a comment on the row driver was wrong.
+     - minor
+     - The ladder drives the real kb_control, the dummy line carries 16
+       read-access gates of the bitcell, CLKG and the captured code have
+       wire loads, and the comment was corrected. The two order figures are
+       separate (240.5 and 202.7 ps at ff, 85 C, 1.32 V).
+     - pulse_ladder rows at every corner and supply end. Fixed.
+

@@ -122,7 +122,10 @@ vwindow     window 0 pwl({window})
 * start state
 .ic {ic}
 
-.options reltol=1e-3
+* The operating point goes straight to gmin stepping: a failed first Newton
+* solve at ss, -20 C left some samples with no operating point that holds
+* the start state.
+.options reltol=1e-3 noopiter
 .tran 50p {t_end} 0 0.2n
 {control}
 {control_slice}
@@ -343,6 +346,11 @@ def run_ngspice(deck, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    # A transient operating point ignores .ic and leaves the latches wherever
+    # they settle, so the start state that every judgement assumes is lost.
+    if "Transient op started" in log:
+        raise BenchError(f"no operating point was found in {name}, so the start state does not hold; "
+                         f"see {folder / (name + '.log')}")
     return log
 
 
@@ -365,16 +373,20 @@ def latch_hold(t, le, pcb, vdd, le_falls, stop):
 
 
 def read_access(t, clk, q, vdd, window):
-    """CLK at 50% to the last crossing of Q at 50% inside one read's period."""
+    """CLK at 50% to the last crossing of Q at 50% inside one read's period.
+
+    A read that leaves Q where it was gets the whole period, so it can pass
+    no access limit; the read itself is counted as a failure by its judge.
+    """
     start, stop = window
     inside = (t >= start - PERIOD / 4) & (t <= stop)
     times, level = t[inside], vdd / 2
     edge = waves.crossings(times, clk[inside], level, rising=True)
-    moves = [when for when in waves.crossings(times, q[inside], level) if edge.size and when > edge[0]]
-    edge = list(edge)
-    if not edge or not moves:
-        raise BenchError(f"no clock edge or no move of Q in the read from {start * 1e9:.1f} ns")
-    return moves[-1] - edge[0]
+    if not edge.size:
+        raise BenchError(f"no clock edge in the read from {start * 1e9:.1f} ns")
+    moves = waves.crossings(times, q[inside], level)
+    moves = moves[moves > edge[0]]
+    return moves[-1] - edge[0] if moves.size else PERIOD
 
 
 def find_code(folder, header, netlist, vdd, name="search"):

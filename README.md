@@ -6,7 +6,7 @@ A current-starved delay sets the word-line pulse from a 3-bit code. After reset,
 
 ## 1 Block diagram
 
-The macro and its calibration logic are connected as shown below.
+The macro and its calibration logic are connected as shown below. The macro takes CEN, WEN, A, D and CODE on the rising edge of CLK. In a read, Q is undefined from CLK until the read access time, because the output latch is transparent while LE is high. Q then holds the word read until the next read, through writes and deselected cycles.
 
 ```
  CLK RST_N  user port (CEN WEN A[3:0] D[15:0])       Q[15:0] BUSY CAL_FAIL SWEEP_MAP

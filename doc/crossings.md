@@ -1,6 +1,6 @@
 # kondor-buffer at the crossings of the operating range
 
-The macro is specified from 0.9 to 1.32 V over -20 to 85 C and is signed off at five corners (tt, ss_cold, ff_hot, sf_cold and fs_hot). A crossing keeps a corner's process and moves its supply or temperature to the other end of the range. The shortest bench of each block was run once at four crossings with `signoff sim` on 2026-12-24, outside CI and on the schematic.
+The macro is specified from 0.9 to 1.32 V over -20 to 85 C and is signed off at five corners (tt, ss_cold, ff_hot, sf_cold and fs_hot). A crossing keeps a corner's process and moves its supply or temperature to the other end of the range. The shortest bench of each block was run at four crossings with `signoff sim` on 2026-12-24, outside CI and on the schematic.
 
 ## 1 Conditions
 
@@ -17,36 +17,33 @@ The retention bench was run with two mismatch samples a row, the smallest count 
 
 ## 2 Results
 
-Every run completed without an ngspice error. The figures and the verdicts printed by `signoff sim` are given in the table below.
+The crossings were run twice. The first runs were made on the tree before the code capture, the latch and the rebuilt starved delay. The runs below were made again on this tree, after those changes, for the pulse generator, the nominal column and the drift bench. The retention bench was not run again, because the bitcell and the keeper have not changed since. Every run completed without an ngspice error, and the figures and verdicts printed by `signoff sim` are given in the table below.
 
 | Bench | Crossing | Main figures | Rows met or missed |
 |---|---|---|---|
-| pulse_ladder | ss, 1.32 V, -20 C | code 0 width 0.537 ns, code 7 end 3.80 ns, steps 26.5 to 27.9%, LE to WL 279 ps, WL to PCB 315 ps | Six met, pulse_code0_slow_min missed (0.537 ns, at least 1.0 ns) |
-| pulse_ladder | ff, 0.9 V, 85 C | code 0 width 0.883 ns, code 7 end 5.94 ns, steps 26.2 to 28.0%, LE to WL 427 ps, WL to PCB 483 ps | Six met, pulse_code0_slow_min missed (0.883 ns, at least 1.0 ns) |
-| pulse_ladder | sf, 0.9 V, 85 C | code 0 width 1.087 ns, code 7 end 7.38 ns, steps 26.7 to 28.6%, LE to WL 521 ps, WL to PCB 648 ps | All seven met |
-| pulse_ladder | fs, 0.9 V, -20 C | code 0 width 1.125 ns, code 7 end 7.84 ns, steps 27.6 to 29.0%, LE to WL 593 ps, WL to PCB 767 ps | All seven met |
-| retention | ss, 1.32 V, -20 C | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
-| retention | ff, 0.9 V, 85 C | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
-| retention | sf, 0.9 V, 85 C | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
-| retention | fs, 0.9 V, -20 C | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
-| column_mc | ss, 1.32 V, -20 C | code 1 (first pass 0), 0 failures, read margin 334.9 mV, write level 100% | column_code_slow met |
-| column_mc | ff, 0.9 V, 85 C | code 1 (first pass 0), 0 failures, read margin 241.1 mV, write level 100% | column_code_slow met |
-| column_mc | sf, 0.9 V, 85 C | code 1 (first pass 0), 0 failures, read margin 234.3 mV, write level 100% | column_code_slow met |
-| column_mc | fs, 0.9 V, -20 C | code 1 (first pass 0), 0 failures, read margin 188.5 mV, write level 100% | column_code_slow met |
-| drift | ss, 1.32 V, -20 C (process only) | codes 1 (85 C, 1.32 V) and 2 (-20 C, 0.9 V), 0 failures, worst read margin 155.7 mV | drift_failures met |
-| drift | ff, 0.9 V, 85 C (process only) | codes 1 and 1, 0 failures, worst read margin 231.1 mV | drift_failures met |
-| drift | sf, 0.9 V, 85 C (process only) | codes 1 and 2, 0 failures, worst read margin 207.8 mV | drift_failures met |
-| drift | fs, 0.9 V, -20 C (process only) | codes 1 and 1, 0 failures, worst read margin 188.5 mV | drift_failures met |
+| pulse_ladder | ss, 1.32 V, -20 C | code 0 width 0.463 ns, code 7 end 2.98 ns, steps 25.7 to 27.4%, LE to WL 297 ps, WL to PCB 296 ps, code change 0.004% | pulse_code0_slow_min missed (0.463 ns, at least 1.0 ns), all others met |
+| pulse_ladder | ff, 0.9 V, 85 C | code 0 width 0.724 ns, code 7 end 4.70 ns, steps 25.2 to 29.5%, LE to WL 456 ps, WL to PCB 448 ps, code change 0.003% | pulse_code0_slow_min missed (0.724 ns), all others met |
+| pulse_ladder | sf, 0.9 V, 85 C | code 0 width 0.936 ns, code 7 end 6.26 ns, steps 25.9 to 29.9%, LE to WL 574 ps, WL to PCB 603 ps, code change 0.002% | pulse_code0_slow_min missed (0.936 ns), all others met |
+| pulse_ladder | fs, 0.9 V, -20 C | code 0 width 1.039 ns, code 7 end 7.31 ns, steps 27.7 to 29.0%, LE to WL 632 ps, WL to PCB 731 ps, code change 0.005% | all met |
+| column_mc | ss, 1.32 V, -20 C | code 2 (first pass 1), 0 failures, read margin 349.9 mV, LE slack 191 ps, access 1.20 ns | column_code_slow and column_access_slow met |
+| column_mc | ff, 0.9 V, 85 C | code 2 (first pass 1), 0 failures, read margin 233.8 mV, LE slack 320 ps, access 1.82 ns | same |
+| column_mc | sf, 0.9 V, 85 C | code 2 (first pass 1), 0 failures, read margin 236.7 mV, LE slack 395 ps, access 2.51 ns | same |
+| column_mc | fs, 0.9 V, -20 C | code 2 (first pass 1), 0 failures, read margin 181.6 mV, LE slack 568 ps, access 2.55 ns | same |
+| drift | ss (process only) | codes 2 and 2, 0 failures, worst read margin 178.6 mV, LE slack 151 ps | drift_failures met |
+| drift | ff (process only) | codes 2 and 2, 0 failures, worst read margin 215.1 mV, LE slack 94 ps | drift_failures met |
+| drift | sf (process only) | codes 2 and 2, 0 failures, worst read margin 223.5 mV, LE slack 139 ps | drift_failures met |
+| drift | fs (process only) | codes 2 and 2, 0 failures, worst read margin 181.6 mV, LE slack 108 ps | drift_failures met |
+| retention | each of the four, first runs | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
 
-The drift bench keeps only the process of its corner and replaces the supply and temperature by the two ends of the range (85 C at 1.32 V and -20 C at 0.9 V). Its four runs therefore show each process between those two ends, and the supply and temperature of the crossing have no effect on them.
+The drift bench keeps only the process of its corner and replaces the supply and temperature by the two ends of the range (85 C at 1.32 V and -20 C at 0.9 V). Its four runs therefore show each process between those two ends, and the supply and temperature of the crossing have no effect on them. Its first run at ff stopped, because the judged read of 1 ran to 101 ns and took in the next access's LE, which at 85 C and 1.32 V falls before then. Each read is now judged within its own clock period. The LE slack of the drift bench, 94 ps at ff, is below the 100 ps that the column bench's le_slack row asks in every sample, and the drift bench has no row on it.
 
 ## 3 Rows missed
 
-No block stopped working at any crossing. The only row missed was pulse_code0_slow_min, with a code 0 pulse of 0.537 ns at ss, 1.32 V, -20 C and 0.883 ns at ff, 0.9 V, 85 C against a lower bound of 1.0 ns. This row, like pulse_code0_slow_max, pulse_end7_slow and column_code_slow, is written for 0.9 V, ss, -20 C alone, where the ladder is anchored. `--corner` and `--at` moved it to each crossing, so these verdicts are given as printed and do not bear on the row at its own condition. All four crossings were run. The macro bench and the 100-sample mismatch rows of the column were not run.
+No block stopped working at any crossing. The only row missed was pulse_code0_slow_min, which, like pulse_code0_slow_max, pulse_end7_slow, column_code_slow and column_access_slow, is written for 0.9 V, ss, -20 C alone, where the ladder is anchored. `--corner` and `--at` moved it to each crossing, so these verdicts are given as printed and do not bear on the row at its own condition. The macro bench, the 100-sample mismatch rows of the column and the ramp capacitor against the starving devices at opposite process corners were not run.
 
 ## 4 Commands
 
-The runs were made from the project root with the commands below.
+The runs were made from the project root with the commands below. The second runs on this tree used the same commands for pulse_ladder, column_mc and drift, with `--samples 0`, and the drift run at ff was repeated after the fix with `--corner ff_hot` alone.
 
 ```
 signoff sim signoff/kondor_buffer.toml pulse_ladder --corner ss_cold --at vdd=1.32 --at temp=-20 -j 1 --out build/cross/pulse_ladder_ss_1v32_m20

@@ -22,9 +22,23 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Step spread over the corners.** Starving devices of 0.19 to 0.26 um spread steps 6 and 7 by 5% across corners, and mixing L = 1 um and 2 um broke tracking of the 4 to 5 step. All eight devices are now at L = 1 um and at least 0.35 um wide, with the ramp capacitor doubled and the ramp switch widened to 4 um.
 
-**Code held only until the falling edge.** CODE must stay stable from CLKG rising until PULSE falls. Code 7 ends 9.4 to 9.6 ns after CLK at 0.9 V, ss, -20 C, and the state machine changes CODE on the falling edge at 10 ns, so about 0.4 ns is left there.
+**Code held only until the falling edge.** CODE must stay stable from CLKG rising until PULSE falls. Code 7 ends 9.4 to 9.6 ns after CLK at 0.9 V, ss, -20 C, and the state machine changes CODE on the falling edge at 10 ns, so about 0.4 ns was left there. CODE is now captured in kb_control with the address on the rising edge.
+
+**Code decoder too slow for a code taken at the edge.** Once CODE came from the flops, the old static decoder, with 0.3 um devices driving starving-device gates of up to 3.5 by 1 um, settled its selects about 2.4 ns after CLK at 0.9 V, ss, -20 C, while the ramp starts 1.7 ns after CLK. Steps of 2 to 51% came out. The old ladder deck changed CODE 4 ns before the edge and never showed it. The starving devices now have their gates tied low and each reaches the starve node through a 0.13 um PMOS switch of the same width, which cuts the decoder's load 7.7 times, so two gates drive the selects. The ramp switch opens two inverters after pulse_n, which leaves 94 ps between the selects settling and the ramp starting at ff, 85 C, 1.32 V.
+
+**First pulse at a new code off by 1.2%.** A select edge coupled into the starve node about 100 ps before the ramp started, and only the chosen starving device restored it, so the first pulse at a new code differed from the next by about 1.2% at ff, 85 C, 1.32 V, and the steps alternated with the direction of CODE0's edge. A 3 um PMOS now holds the starve node at VDD while the ramp is idle, and the first and later pulses agree. The starving widths were retuned for the new topology to 7.6, 4.38, 2.83, 1.91, 1.32, 0.93, 0.662 and 0.475 um.
+
+**LE opened in writes.** LE followed the cycle latch, so Q showed the precharged bitline after every write. LE's gate is now a NAND3 of PULSE, RE and the early ramp detector. RE must settle before PULSE anyway, because it gates every read word line, so LE adds no timing condition of its own. In a write after a read, RE falls 73 ps or more before PULSE rises (sf, -20 C, 1.32 V), and LE peaks below 0.04% of VDD.
+
+**Read judged on the sense output while the latch node lagged.** The pass gate from the sense output so to the latch node x has both devices near threshold while so crosses mid-rail at 0.9 V, ss, -20 C, so x trailed so by about 0.1 ns and the latch kept some reads only by regenerating after LE fell. Judged where x crosses, the old latch gave a read margin of 94 mV on the nominal column. A wider pass PMOS made it worse, because it loaded so further (x then switched at RBL 73 mV instead of 97 mV). The pass gate was replaced by a clocked inverter from RBL straight onto x, in parallel with so, and the read is now judged where x crosses. With it the margin is 178.6 mV and LE falls 510 ps after x at that condition.
+
+**Latch node too heavy at ff, 85 C.** At ff, 85 C RBL is still falling when LE closes, so the time that x trails so costs margin directly, and 10 samples gave a read_margin_3sigma of 97.1 mV. The Q driver was halved to 0.40/0.20 um and the clocked PMOS of the x inverter folded onto one drain, which gave 195.5 mV over the same 10 samples. Q falls about 0.1 ns later at ss, -20 C.
+
+**A failed read that looked like a pass.** The column bench let the output latch start from its operating point, so in some samples x already held the value that the read of 0 should bring, and a read that never moved x was judged on a switching level of 0 V. The latch now starts at Q = 1, against the first read. The new control flops of the column bench are bistable at t = 0, and one ss, -20 C sample found no operating point until the flops were also given a start state.
 
 **Sweep map with gaps.** At tt, 1.32 V the macro's sweep map read 230 (codes 1, 2, 5, 6 and 7 passing, 0, 3 and 4 failing), while the single column passed every code from 0 to 5 at the same condition. The cause was not found in this work. WE, which reaches the write drivers about as late as PULSE reaches the row drivers, is the first suspect, because the column bench drives WE half a cycle early. The chosen code's own bit was set, so the rule did not flag it.
+
+**Drawn column slower than its schematic.** The first drawing of kb_column, with the old pass-gate sense and tracks at 0.48 um pitch, read in 2.93 ns at ss, -20 C, 0.9 V on the capacitance-only extraction against 0.88 ns on the schematic. The latch node x carried 21 fF, mostly coupling to its neighbouring tracks. Track pitch was raised to 0.96 um, gate-track pitch to 0.70 um, and a VDD track now runs between RBL and so, which with the new sense gives 1.67 ns against 0.95 ns on the schematic (`signoff run` of the drawn column's own configuration, 2026-12-24). The sense and write driver are each drawn as one row of devices, about 3.5 times the cell pitch wide, and their long tracks are the rest of the gap. The first drawing also failed DRC on pSD.k (tap implant, now 0.52 um), M1.d (via landings, now 0.21 by 0.445 um), M2.c1 (straps now run 0.2 um past the last cell), M2.b (supply straps now 0.25 um apart) and M1.b (the WWL track moved 20 nm away from the qb track).
 
 ## 2 Benches
 
@@ -40,6 +54,12 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Vanishing timestep in mid-run.** The macro bench stops with a vanishing timestep ("cause unrecorded") at 0.9 V. The bridge threshold above did not cure it: with one threshold the run at tt, 0.9 V still stops at 692.95 ns, inside a write cycle. A run of the same deck that saved every node shows that the stop follows an accepted step of 267 ps across the end of the word-line pulse. In that one step the ramp of kb_wl_pulse rose from 0.42 to 0.52 V and the output of the LE detector fell from 0.86 to 0.59 V, while no node of the bridges or the bench moved. kb_wl_pulse alone, driven as in the macro with reltol = 1e-3 and a 1 ns maximum step, stops in the same way after 3 to 183 cycles at ss, -20 C, 0.9 V with codes 2 to 5 and at sf, -20 C, 0.9 V with code 4, but ran 500 cycles at tt, ff and fs. With `set ngdebug`, ngspice reports that the first iterate after the long step is NaN at every node, in the isolated block and in the macro alike. Every retry at a shorter step starts again from that iterate, so the step is cut down to 1.25e-21 s. The trouble is therefore the long step across a fast, high-gain transition, which lets a Newton iterate run out to a bias where a device evaluation overflows. It is not the MOS ramp capacitor, because a MIM capacitor of about the same value stops too. A larger gmin and a higher iteration limit leave the macro stop where it is, and so does KLU, which takes the same number of iterations for 10% less CPU time. A different abstol or vntol, or no rshunt, changes the step sequence and passes 692.95 ns, but those runs were not carried to the end. A run paused at the last good point passes it when reltol is then set to 1e-4 or 2e-3, or trtol to 1, so each stop depends on the step sequence, and a fix must hold at every pulse end of every condition. In the five isolated cases, trapezoidal integration (15% less CPU time in the macro) still stops in four, KLU in four, and reltol = 5e-4 in one. reltol = 1e-4 passes all five, at about 2.5 times the CPU time of the block. The fix is a maximum step of 0.25 ns in the macro bench, so that no step spans the end of a pulse. In kb_wl_pulse alone it passed all fourteen cases that were run (codes 0 to 7 at ss and codes 2 to 7 at sf, -20 C, 0.9 V, 300 cycles each) for about 7% more CPU time, while 0.5 ns still stopped in four of five. With it and KLU the macro bench runs to the end at every corner and supply end (section 2.2 of the README), for about 25% more CPU time than a 1 ns step with the default solver at tt, 1.2 V.
 
+**Idle tail longer than needed.** The macro bench ran 1.1 us of idle tail after the checker finished at 113 to 117 cycles, at the 0.25 ns step. The checker's cap is now 140 cycles, above the 137 that calibration at code 7 needs in the Icarus self-check, and the run ends 3.24 us after power-up, which leaves at least 230 ns of tail for the standby current.
+
+**Start state lost with the operating point.** In 4 of 100 mismatch samples at ss, -20 C, 0.9 V, ngspice found no operating point by Newton, gmin stepping or source stepping, and fell back to a transient operating point, which ignores .ic. The output latch then started at the value that the read of 0 should bring, so the read never moved it, and the bench stopped on a read with no move of Q. With `noopiter` the operating point goes straight to gmin stepping, which converged with the start state held in the sample that was rerun. The column bench now also stops with an error whenever ngspice falls back to a transient operating point, so no sample is judged from a start state that does not hold.
+
+**Macro run over its CPU budget.** A macro run at ss, -20 C, 0.9 V costs about 50 CPU-minutes against a budget of 25. Three cuts were tried. A 0.25 ns maximum step with KLU is what lets the run finish at every condition (previous note), at 2993 s. Backward Euler (maxord = 1) with a 1 ns step did not stop in the isolated pulse-generator case, but was still running after 300 s where the 0.25 ns step needs 181 s, so it was dropped. A shorter idle tail (above) brought the run with this tree's larger control and pulse blocks to 2989 s. The budget is not met.
+
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
 ## 3 Calibration logic and checker
@@ -49,5 +69,9 @@ Each note records a failure met while designing the macro, with its cause and th
 **A figure glued to the progress line.** ngspice ends its progress line with a bare carriage return, which joined it to the first printed figure. The checker prints an empty line first.
 
 **False unknowns in Icarus 13.** `$isunknown` returned 1 for some fully known concatenations. The checks use an XOR reduction compared with `1'bx` instead.
+
+**Hold of the read data on the macro's fastest Q.** The state machine took Q on the rising edge after the read, the same edge on which the macro starts its next access. Its hold then rested on the macro's fastest movement of Q, which d_cosim cannot show because it has no clock tree, and the flow's constraint claimed a 1.0 ns hold that no run measured. Q is now taken on the falling edge, 10 ns into the access and 2 ns after the 8 ns read access limit, and the constraint gives Q a minimum delay of zero. With the latch opening only in reads, Q holds until the next read, so the hold no longer depends on the macro's speed. The flow's setup slack at the Q inputs fell to 1.90 ns at the slow Liberty and 1.85 ns at the fast one (`signoff sim` of the flow bench, 2026-12-24).
+
+**A write word line that opens in a read went unseen.** Every bench drove D with the word being read, so a write word line opening in a read would rewrite the same data and pass. The state machine, the macro bench's checker and the column bench now drive D with the inverse of the expected word in every read. In the Icarus self-check, a behavioural macro whose write wins over a read in the same cycle makes calibration fail at code 7 and gives bit errors in the march.
 
 **A missing saturation that passed.** A state machine without saturation at code 7 passed every functional check, because the wrapped verification re-tests code 0, which fails. The self-check now compares each map's exact calibration length.
