@@ -346,11 +346,6 @@ def run_ngspice(deck, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    # A transient operating point ignores .ic and leaves the latches wherever
-    # they settle, so the start state that every judgement assumes is lost.
-    if "Transient op started" in log:
-        raise BenchError(f"no operating point was found in {name}, so the start state does not hold; "
-                         f"see {folder / (name + '.log')}")
     return log
 
 
@@ -424,6 +419,11 @@ def judge_sample(folder, header, netlist, vdd, code, name="sample"):
     sweep = waves.read(folder / f"{name}_trip.txt")
     t, rbl, x, le, pcb = trace.time, trace["rbl"], trace[f"{SENSE}.x"], trace["latch_en"], trace["pcb"]
     q, qb = trace[f"{CELL}.q"], trace[f"{CELL}.qb"]
+
+    # A transient operating point ignores .ic and leaves the latch wherever it
+    # settles, and the read of 0 is only judged if x starts low.
+    if x[0] > vdd / 2:
+        raise BenchError(f"the latch node starts at {x[0]:.3f} V, so the start state did not hold in {name}")
     read0, read1 = (EDGES[1], EDGES[2]), (EDGES[3], EDGES[3] + PERIOD)
 
     # DC trip and the bitline level at which the latch node took the 0

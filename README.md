@@ -13,12 +13,13 @@ The macro and its calibration logic are connected as shown below. The macro take
   |    |        |                                       ^
  +v----v--------v----------------------------------+    |
  | kb_cal_fsm  calibration, sweep, port ownership   |---+       rtl/kb_cal_fsm.sv
- +--+-------+------------------------+--------------+
-    | CLK   | CEN WEN A D            | CODE[2:0]
- +--v-------v-----------+      +-----v----------------+
- | kb_control           |CLKG  | kb_wl_pulse          | PULSE, LE, PCB
- | input flops, gating  |----->| replica start delay, |-------------------+
- +--+----------------+--+      | starved delay,       |                   |
+ +--+-------+---------------------------------------+
+    | CLK   | CEN WEN A D CODE[2:0]
+ +--v-------v-----------+ CLKG, CL[2:0], RE
+ | kb_control           |----->+----------------------+
+ | input flops, gating  |      | kb_wl_pulse          | PULSE, LE, PCB
+ +--+----------------+--+      | replica start delay, |-------------------+
+    |                |         | starved delay,       |                   |
     | AL, RE, WE     | DL      | dummy row driver     |                   |
  +--v---------------+|         +----------------------+                   |
  | kb_row_decoder   ||        RWL[15:0] WWL[15:0]     +-------------------v------+
@@ -30,72 +31,104 @@ The macro and its calibration logic are connected as shown below. The macro take
 
 ## 2 Results
 
-Every figure below was measured on the schematic, with estimated wire loads, since no block is drawn yet. Each names its run: `signoff sim` of one bench on 2026-12-24, at the conditions of its rows, except the pulse-ladder rows, which come from `signoff run --only spec` of a configuration that held those rows alone. Rows of the whole macro are listed in section 2.2. The block benches were also run once at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` gives those figures. Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
+Every figure in sections 2.1 and 2.2 was measured on the schematic with estimated wire loads. The column is drawn, and its own figures on the extracted layout are given in section 2.3, but the macro and column benches do not simulate the extraction yet (listed in `signoff/pending`). Each figure names its run. Unless a row says otherwise, it comes from the clean-clone sign-off run of section 2.5. The block benches were also run at the crossings of the supply and temperature ranges, outside CI, and `doc/crossings.md` gives those figures. Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 ### 2.1 Blocks
 
-The figures of the column, pulse-generator, retention and drift benches are given in the table below.
+The figures of the column, pulse-generator, retention, drift and logic benches are given in the table below. A row marked own is the project's, and the others are the specification's.
 
 | Row | Condition | Limit | Value | Source | Run |
 |---|---|---|---|---|---|
-| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | sign-off run, 100 samples a condition |
-| read_margin_3sigma (own) | same | at least 100 mV | 158 mV (ss, -20 C) | schematic | same |
+| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | sign-off run, 100 samples a condition, 396 judged (note below) |
+| read_margin_3sigma (own) | same | at least 100 mV | 160.5 mV (ss, -20 C) | schematic | same |
+| le_slack (own), LE fall after the latch node | same, every sample | at least 100 ps | 258 ps (ff, 85 C) | schematic | same |
 | column_code_slow (own) | 0.9 V, ss, -20 C | at most 6 | 2 | schematic | sign-off run, nominal |
+| column_access_slow (own) | 0.9 V, ss, -20 C | at most 8 ns | 3.68 ns | schematic | same |
 | retention | 0.55 V, 85 C, ss and ff | 0 bits | 0 | schematic | sign-off run, 100 samples a corner |
 | retention_045 (stretch) | 0.45 V, 85 C, ss and ff | 0 bits | 0 | schematic | same |
-| drift_failures (own) | every process, 85 C 1.32 V against -20 C 0.9 V | 0 | 0 | schematic | drift sim, five process corners |
-| pulse_step_min (own) | every corner, 0.9 and 1.32 V | at least 25% | 25.8% | schematic | pulse-ladder rows, signoff run --only spec |
-| pulse_step_max (own) | same | at most 30% | 29.1% | schematic | same |
-| pulse_code0_slow (own) | 0.9 V, ss, -20 C | 1.0 to 1.6 ns | 1.35 ns | schematic | same |
-| pulse_end7_slow (own) | 0.9 V, ss, -20 C | at most 12 ns | 9.36 ns | schematic | same |
-| order_le_before_wl (own) | every corner, 0.9 and 1.32 V | at least 0 ps | 223 ps | schematic | same |
-| order_wl_before_pcb (own) | same | at least 0 ps | 223 ps | schematic | same |
+| drift_failures (own) | every process, 85 C 1.32 V against -20 C 0.9 V | 0 | 0 at ss, ff, sf and fs | schematic | `signoff sim`, note below |
+| pulse_step_min (own) | every corner, 0.9 and 1.32 V | at least 25% | 25.0% (fs, 1.32 V) | schematic | sign-off run |
+| pulse_step_max (own) | same | at most 30% | 29.8% (tt, 0.9 V) | schematic | same |
+| pulse_code0_slow (own) | 0.9 V, ss, -20 C | 1.0 to 1.6 ns | 1.32 ns | schematic | same |
+| pulse_end7_slow (own) | 0.9 V, ss, -20 C | at most 12 ns | 9.32 ns | schematic | same |
+| order_le_before_wl (own) | every corner, 0.9 and 1.32 V | at least 0 ps | 240.5 ps (ff, 1.32 V) | schematic | same |
+| order_wl_before_pcb (own) | same | at least 0 ps | 202.7 ps (ff, 1.32 V) | schematic | same |
+| code_change_in_access (own) | same | within 2% of code 7 | at most 0.03% | schematic | same |
+| le_shut_in_write and le_shut_deselected (own) | same | at most 10% of VDD | at most 0.033% | schematic | same |
 | logic_reset | Icarus, 120 cycles from reset | 0 outputs | 0 | RTL | sign-off run |
 | flow_route | stock OpenROAD flow | 0 | 0 | routed netlist | sign-off run |
-| flow setup and hold slack | slow and fast Liberty, 5% derate | at least 0 ns | setup 3.65 and 4.89 ns, hold 0.38 and 0.13 ns | routed netlist | sign-off run |
-| logic_area (stretch) | placed cells | | 7100 um2 | routed netlist | sign-off run |
+| flow setup and hold slack | slow and fast Liberty, 5% derate | at least 0 ns | setup 1.90 and 1.85 ns, hold 0.40 and 0.14 ns | routed netlist | sign-off run |
+| logic_area (stretch) | placed cells | | 7337 um2 | routed netlist | sign-off run |
+
+In the sign-off run of section 2.5, four of the 400 column samples (three at ss, -20 C and one at ff, -20 C) stopped on a check of the bench that took the DC trip sweep's fallback to a transient operating point for a lost start state. That check was replaced by one on the latch node's start level after the run (design notes, section 2), and the four samples were not judged there. The figures above are over the 396 samples that were judged. The retention figures come from the sign-off run's 400 retention runs, which lost no bit. The drift, pulse-ladder and flow benches had not finished in the sign-off run when this README was written. Their figures come from `signoff sim` of the same benches on this tree: the pulse ladder at all ten conditions, drift at the four process corners of `doc/crossings.md` (tt was not run), and the flow once.
 
 ### 2.2 Whole macro
 
-The macro bench ran to the end of its sequence at every corner and at both ends of the supply. Its figures are given in the table below, from the sign-off run of section 2.3. `signoff sim` of the macro bench on the same deck gave the same figures at the seven conditions where it was run to the end beforehand. The CPU time is ngspice's analysis time of the run while twelve runs shared the eight cores. Every figure is from the schematic.
+The macro bench ran to the end of its sequence at every corner and at both ends of the supply. Its figures are given in the table below. The CPU time is ngspice's analysis time of the run while twelve runs shared the eight cores.
 
-| Condition | Bit errors | Calibration cycles | Code | Sweep map | Code error | Read access (ns) | Access energy (pJ) | Leakage (nA a bit) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0 | 13 | 1 | 255 | 0 | 1.21 | 1.79 | 0.125 | 4488 |
-| tt, 0.9 V, 27 C | 0 | 17 | 2 | 254 | 0 | 2.54 | 0.98 | 0.073 | 4488 |
-| tt, 1.32 V, 27 C | 0 | 13 | 1 | 255 | 0 | 1.00 | 2.18 | 0.169 | 4432 |
-| ss, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 3.71 | 0.98 | 0.013 | 4483 |
-| ss, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 1.17 | 2.16 | 0.034 | 4855 |
-| ff, 0.9 V, 85 C | 0 | 13 | 1 | 255 | 0 | 1.87 | 1.02 | 4.785 | 4049 |
-| ff, 1.32 V, 85 C | 0 | 13 | 1 | 255 | 0 | 0.87 | 2.30 | 6.414 | 4254 |
-| sf, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 2.75 | 0.99 | 0.027 | 4566 |
-| sf, 1.32 V, -20 C | 0 | 13 | 1 | 255 | 0 | 0.97 | 2.18 | 0.073 | 4511 |
-| fs, 0.9 V, 85 C | 0 | 13 | 1 | 255 | 0 | 2.42 | 0.99 | 1.228 | 4119 |
-| fs, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 1.06 | 2.21 | 1.703 | 4592 |
+| Condition | Bit errors | Calibration cycles | Code | Sweep map | Code error | Q changes in writes | Highest WWL in reads (% VDD) | Read access (ns) | Access energy (pJ) | Leakage (nA a bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.99 | 1.28 | 1.95 | 0.143 | 4442 |
+| tt, 0.9 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.66 | 1.06 | 0.085 | 4323 |
+| tt, 1.32 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.06 | 1.06 | 2.38 | 0.191 | 4672 |
+| ss, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.55 | 3.89 | 1.05 | 0.018 | 4329 |
+| ss, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.83 | 1.24 | 2.36 | 0.041 | 4855 |
+| ff, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.20 | 1.90 | 1.11 | 4.782 | 3996 |
+| ff, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.54 | 0.91 | 2.51 | 6.438 | 4266 |
+| sf, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.88 | 1.07 | 0.037 | 4594 |
+| sf, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.04 | 1.03 | 2.38 | 0.093 | 4887 |
+| fs, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.52 | 1.07 | 1.244 | 4084 |
+| fs, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.19 | 1.10 | 2.42 | 1.733 | 4400 |
 
-Against the limits, the table gives the following. At 0.9 V, ss, -20 C the read access is 3.71 ns (limit 8 ns, and 5 ns for the stretch row) and the code is 2 (limit 6), the same code that the column bench finds there. Every condition reads all 512 bits without error, takes at most 17 cycles to calibrate (limit 64) and chooses the code that the rule gives on its own sweep map. At tt, 1.2 V the standby leakage is 0.125 nA a bit (limit 1.5 nA) and the access energy 1.79 pJ (limit 3 pJ).
+Against the limits, the table gives the following. At 0.9 V, ss, -20 C the read access is 3.89 ns (limit 8 ns, and 5 ns for the stretch row) and the code is 2 (limit 6), the same code that the column bench finds there. Every condition reads all 512 bits without error, takes 17 cycles to calibrate (limit 64) and chooses the code that the rule gives on its own sweep map. No Q bit moves in a write or deselected cycle, and no write word line rises above 1.6% of VDD in a read. At tt, 1.2 V the standby leakage is 0.143 nA a bit (limit 1.5 nA) and the access energy 1.95 pJ (limit 3 pJ).
 
-The stage delays of the slowest read at 0.9 V, ss, -20 C are 0.72 ns from CLK to CLKG, 1.27 ns to PULSE, 0.71 ns to RWL at 90%, 0.21 ns to the sense trip and 0.80 ns to Q. At tt, 1.2 V they are 0.23, 0.41, 0.24, 0.07 and 0.26 ns.
+The stage delays of the slowest read at 0.9 V, ss, -20 C are 0.82 ns from CLK to CLKG, 1.24 ns to PULSE, 0.70 ns to RWL at 90%, 0.25 ns to the sense trip and 0.88 ns to Q. At tt, 1.2 V they are 0.26, 0.41, 0.24, 0.09 and 0.28 ns. The column bench's own read access there is 3.68 ns, 5.5% below the macro's (goal access_match_slow_pct, at most 10%).
 
-### 2.3 Sign-off run
+### 2.3 Drawn column
 
-The whole CI script was run once on a clean clone of commit 224f60a on 2026-12-24, with an empty HOME and a copy of the shared folder beside it. Its verdict was SIGNOFF OPEN, with the two open items being the model and the logic bench, which are on the pending list. It took 92 min 7 s of wall time on 8 cores, with twelve runs at a time. That is within the 120 minutes that CI allows but over the 75 minutes that the plan budgets, because every macro run now goes to its end. The run time of each bench is given in the table below as the sum of ngspice's analysis time over its runs. With twelve runs on eight cores this is about 1.5 times the CPU time of an idle machine, which is about 50 minutes a macro run.
+kb_column is drawn by `layout/kb_column.py` from the kit's MOS PCells and judged in its own configuration, `signoff/kb_column.toml`, shown below. The sixteen cells are 8.6 by 2.45 um each, with substrate and well ties in every row. The sense and the write driver are each one row of devices, about 3.5 cell pitches wide, so the drawn column measures 30.5 by 73.2 um.
+
+![kb_column layout](doc/kb_column_layout.png)
+
+The figures of that configuration are given in the table below.
+
+| Check or row | Condition | Limit | Value | Source |
+|---|---|---|---|---|
+| drc | kit rule deck | 0 errors | 0 | layout |
+| lvs | against cells/kb_column.spice | match | match, 156 devices, 42 ports | layout |
+| read_far_cell (own) | 0.9 V, ss, -20 C | at most 3.2 ns | 1.80 ns | extracted |
+| wiring capacitance | whole column | | 204 fF | extracted |
+| missing_well_tie (planted fault) | | caught | caught by LVS | layout |
+
+The same read takes 1.02 ns on the schematic (`signoff sim` of the same bench with `--schematic`). The long tracks of the sense and write-driver rows carry most of the difference (RBL 22.4 fF, so 11.6 fF, x 12.3 fF), which is why the macro does not take the extraction yet.
+
+### 2.4 Mismatch on top of drift
+
+`make drift-mc` judges mismatch samples at -20 C, 0.9 V with the code that the nominal column chooses at 85 C, 1.32 V. It is too long for CI and was run once with `signoff sim` on 2026-12-24. Its figures are given in the table below.
+
+| Process | Samples judged | Code found hot | Failures | Smallest read margin | Smallest LE slack |
+|---|---|---|---|---|---|
+| ss | 96 of 100 | 2 | 0 | 162 mV | 412 ps |
+| sf | 71 of 76 run | 2 | 0 | 195.5 mV | 339.5 ps |
+
+At ss, four samples lost their start state to an operating point that ngspice did not find, before the column bench was mended. At sf, three samples stopped because the DC trip sweep found no operating point, and the run was stopped after 76 samples so as not to slow the sign-off run.
+
+### 2.5 Sign-off run
+
+The whole CI script was run once on a clean clone of commit 16ccecb on 2026-12-24, with an empty HOME and a copy of the shared folder beside it. The eleven macro runs finished about 85 minutes after the start, and the 400 column samples about 60 minutes later. Four column samples stopped on the bench check described in section 2.1, which was mended afterwards, so that run could not end in SIGNOFF OPEN. The run time of each bench is given in the table below as the sum of ngspice's analysis time over its runs, with twelve runs on eight cores.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
 | macro | 11 | 814 |
-| column_mc | 401 | 231 |
-| retention | 400 | 6 |
-| pulse_ladder | 10 | 5 |
-| drift | 5 | 3 |
-
-The figures of section 2.1 from the previous sign-off run held in this one (column_mismatch 0 failures, read_margin_3sigma 158 mV, column_code_slow 2, retention 0 bits, flow area 7100 um2). The commits after it change only README.md.
+| column_mc | 404 | not summed |
 
 ## 3 Verification
 
 Every bench is a plain ngspice deck or a Python command that `signoff` runs at the corners of its rows. The macro bench powers the whole macro up from 0 V with no operating point, releases reset, lets the calibration state machine choose the code, runs a march on all 16 words (checkerboard written to every word, then up the addresses reading each word and writing its inverse, then down reading every inverse), requests an eight-code sweep, and stops the clock for an idle tail. The state machine and the bench's pattern checker run in Icarus inside ngspice (d_cosim), and every input reaches the macro through a kit buffer. The column bench finds the corner's code on the nominal column with the state machine's rule and then judges one mismatch sample with the Python measurement in `kondor/`. The drift bench finds the code at one end of supply and temperature and judges it at the other. The retention bench lowers the supply of a column that holds a checkerboard to the standby level for 2 us and reads its cells back.
 
-A read fails when the read bitline is less than 100 mV past the sense trip at the fall of LE. The trip of each sample is taken from its own inverter in the same run, both as its DC trip and as the bitline level at which its output actually switched, and the stricter of the two is used for each read. A write fails when the node written high ends below 80% of VDD or the node written low ends above 20%.
+A read fails when the read bitline is less than 100 mV past the sense trip at the fall of LE. The trip of each sample is taken from its own circuit in the same run, both as the DC trip of the sense inverter and as the bitline level at which the latch node actually switched, and the stricter of the two is used for each read. LE must also fall at least 100 ps after the latch node crosses half the supply. During a read, D carries the inverse of the stored bit, so a write word line that opened in a read would show. A write fails when the node written high ends below 80% of VDD or the node written low ends above 20%.
+
+The macro bench's checker also counts the Q bits that move in write or deselected cycles, and the bench saves every write word line and reports the highest one in a read cycle. The pulse-ladder deck drives the pulse generator through kb_control, and changes CODE from 7 to 0 at the falling edge of a code-7 access to show that the pulse keeps its code.
 
 ## 4 Set-up
 
@@ -106,6 +139,8 @@ make macro-tt
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine. `make signoff` runs it whole on `signoff/kondor_buffer.toml`, and its last line is the verdict. Only SIGNOFF PASS is signed off. The figures that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which every run prints.
+`make all` also draws the column (`build/layout/kb_column.gds`), which needs the klayout Python module, and `make layout-png` redraws its picture in `doc/`. `make drift-mc` runs the mismatch samples on top of drift of section 2.4, which take about an hour on two cores.
+
+The project needs `signoff`, the sign-off command installed on this machine. `make signoff` runs it whole on `signoff/kondor_buffer.toml`, CI also runs it on `signoff/kb_column.toml`, and the last line of each run is the verdict. Only SIGNOFF PASS is signed off. The figures that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which every run prints.
 
 Python 3.11 with numpy and pytest is used by the measurements and tests. scipy, which the specification names, is not imported by any file, so it is not installed.

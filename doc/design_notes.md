@@ -38,7 +38,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Sweep map with gaps.** At tt, 1.32 V the macro's sweep map read 230 (codes 1, 2, 5, 6 and 7 passing, 0, 3 and 4 failing), while the single column passed every code from 0 to 5 at the same condition. The cause was not found in this work. WE, which reaches the write drivers about as late as PULSE reaches the row drivers, is the first suspect, because the column bench drives WE half a cycle early. The chosen code's own bit was set, so the rule did not flag it.
 
-**Drawn column slower than its schematic.** The first drawing of kb_column, with the old pass-gate sense and tracks at 0.48 um pitch, read in 2.93 ns at ss, -20 C, 0.9 V on the capacitance-only extraction against 0.88 ns on the schematic. The latch node x carried 21 fF, mostly coupling to its neighbouring tracks. Track pitch was raised to 0.96 um, gate-track pitch to 0.70 um, and a VDD track now runs between RBL and so, which with the new sense gives 1.67 ns against 0.95 ns on the schematic (`signoff run` of the drawn column's own configuration, 2026-12-24). The sense and write driver are each drawn as one row of devices, about 3.5 times the cell pitch wide, and their long tracks are the rest of the gap. The first drawing also failed DRC on pSD.k (tap implant, now 0.52 um), M1.d (via landings, now 0.21 by 0.445 um), M2.c1 (straps now run 0.2 um past the last cell), M2.b (supply straps now 0.25 um apart) and M1.b (the WWL track moved 20 nm away from the qb track).
+**Drawn column slower than its schematic.** The first drawing of kb_column, with the old pass-gate sense and tracks at 0.48 um pitch, read in 2.93 ns at ss, -20 C, 0.9 V on the capacitance-only extraction against 0.88 ns on the schematic. The latch node x carried 21 fF, mostly coupling to its neighbouring tracks. Track pitch was raised to 0.96 um, gate-track pitch to 0.70 um, and a VDD track now runs between RBL and so, which gave 1.67 ns against 0.95 ns on the schematic with the first cut of the new sense. With the sense as it stands the read is 1.80 ns extracted against 1.02 ns on the schematic (`signoff sim` of the drawn column's bench, 2026-12-24). The sense and write driver are each drawn as one row of devices, about 3.5 times the cell pitch wide, and their long tracks are the rest of the gap. The first drawing also failed DRC on pSD.k (tap implant, now 0.52 um), M1.d (via landings, now 0.21 by 0.445 um), M2.c1 (straps now run 0.2 um past the last cell), M2.b (supply straps now 0.25 um apart) and M1.b (the WWL track moved 20 nm away from the qb track).
 
 ## 2 Benches
 
@@ -56,7 +56,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Idle tail longer than needed.** The macro bench ran 1.1 us of idle tail after the checker finished at 113 to 117 cycles, at the 0.25 ns step. The checker's cap is now 140 cycles, above the 137 that calibration at code 7 needs in the Icarus self-check, and the run ends 3.24 us after power-up, which leaves at least 230 ns of tail for the standby current.
 
-**Start state lost with the operating point.** In 4 of 100 mismatch samples at ss, -20 C, 0.9 V, ngspice found no operating point by Newton, gmin stepping or source stepping, and fell back to a transient operating point, which ignores .ic. The output latch then started at the value that the read of 0 should bring, so the read never moved it, and the bench stopped on a read with no move of Q. With `noopiter` the operating point goes straight to gmin stepping, which converged with the start state held in the sample that was rerun. The column bench now also stops with an error whenever ngspice falls back to a transient operating point, so no sample is judged from a start state that does not hold.
+**Start state lost with the operating point.** In 4 of 100 mismatch samples at ss, -20 C, 0.9 V, ngspice found no operating point by Newton, gmin stepping or source stepping, and fell back to a transient operating point, which ignores .ic. The output latch then started at the value that the read of 0 should bring, so the read never moved it, and the bench stopped on a read with no move of Q. With `noopiter` the operating point goes straight to gmin stepping, which converged with the start state held in the sample that was rerun. The column bench now also stops with an error when the latch node does not start where .ic puts it, so no sample is judged from a start state that does not hold. A first version stopped whenever the log held a transient operating point, but the DC trip sweep that follows the transient falls back to one in some samples with no harm to the transient, and the clean-clone sign-off run lost four samples to that check.
 
 **Macro run over its CPU budget.** A macro run at ss, -20 C, 0.9 V costs about 50 CPU-minutes against a budget of 25. Three cuts were tried. A 0.25 ns maximum step with KLU is what lets the run finish at every condition (previous note), at 2993 s. Backward Euler (maxord = 1) with a 1 ns step did not stop in the isolated pulse-generator case, but was still running after 300 s where the 0.25 ns step needs 181 s, so it was dropped. A shorter idle tail (above) brought the run with this tree's larger control and pulse blocks to 2989 s. The budget is not met.
 
