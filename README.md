@@ -60,7 +60,7 @@ The figures of the column, pulse-generator, retention, drift and logic benches a
 | flow setup and hold slack | slow and fast Liberty, 5% derate | at least 0 ns | setup 1.90 and 1.85 ns, hold 0.40 and 0.14 ns | routed netlist | sign-off run |
 | logic_area (stretch) | placed cells | | 7337 um2 | routed netlist | sign-off run |
 
-In the sign-off run of section 2.5, four of the 400 column samples (three at ss, -20 C and one at ff, -20 C) stopped on a check of the bench that took the DC trip sweep's fallback to a transient operating point for a lost start state. That check was replaced by one on the latch node's start level after the run (design notes, section 2), and the four samples were not judged there. The figures above are over the 396 samples that were judged. The retention figures come from the sign-off run's 400 retention runs, which lost no bit. The drift, pulse-ladder and flow benches had not finished in the sign-off run when this README was written. Their figures come from `signoff sim` of the same benches on this tree: the pulse ladder at all ten conditions, drift at the four process corners of `doc/crossings.md` (tt was not run), and the flow once.
+In the sign-off run of section 2.5, four of the 400 column samples (three at ss, -20 C and one at ff, -20 C) stopped on a check of the bench that took the DC trip sweep's fallback to a transient operating point for a lost start state. That check was replaced by one on the latch node's start level after the run (design notes, section 2), and the four samples were not judged there. The figures above are over the 396 samples that were judged. The retention figures come from the sign-off run's 400 retention runs, which lost no bit. The drift, pulse-ladder, flow and reset rows were met in the sign-off run too. The figures given for them come from `signoff sim` of the same benches on this tree: the pulse ladder at all ten conditions, drift at the four process corners of `doc/crossings.md`, and the flow once.
 
 ### 2.2 Whole macro
 
@@ -115,7 +115,7 @@ At ss, four samples lost their start state to an operating point that ngspice di
 
 ### 2.5 Sign-off run
 
-The whole CI script was run once on a clean clone of commit 16ccecb on 2026-12-24, with an empty HOME and a copy of the shared folder beside it. The eleven macro runs finished about 85 minutes after the start, and the 400 column samples about 60 minutes later. Four column samples stopped on the bench check described in section 2.1, which was mended afterwards, so that run could not end in SIGNOFF OPEN. The run time of each bench is given in the table below as the sum of ngspice's analysis time over its runs, with twelve runs on eight cores.
+The whole CI script was run once on a clean clone of commit 16ccecb on 2026-12-24, with an empty HOME and a copy of the shared folder beside it. The eleven macro runs finished about 85 minutes after the start, and the 400 column samples about 60 minutes later. It ended in SIGNOFF FAIL after 127 minutes, over both the 75-minute budget and the 120-minute limit. 30 of its 35 rows passed, the drawn column's configuration ended in SIGNOFF PASS, and the two rows of the model and the logic bench failed as listed. The three column rows failed because four samples stopped on the bench check described in section 2.1, which was mended afterwards, and gave no value. The tree after the mend has not been run through CI. The run time of each bench is given in the table below as the sum of ngspice's analysis time over its runs, with twelve runs on eight cores.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
