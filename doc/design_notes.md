@@ -54,6 +54,8 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Vanishing timestep in mid-run.** The macro bench stops with a vanishing timestep ("cause unrecorded") at 0.9 V. The bridge threshold above did not cure it: with one threshold the run at tt, 0.9 V still stops at 692.95 ns, inside a write cycle. A run of the same deck that saved every node shows that the stop follows an accepted step of 267 ps across the end of the word-line pulse. In that one step the ramp of kb_wl_pulse rose from 0.42 to 0.52 V and the output of the LE detector fell from 0.86 to 0.59 V, while no node of the bridges or the bench moved. kb_wl_pulse alone, driven as in the macro with reltol = 1e-3 and a 1 ns maximum step, stops in the same way after 3 to 183 cycles at ss, -20 C, 0.9 V with codes 2 to 5 and at sf, -20 C, 0.9 V with code 4, but ran 500 cycles at tt, ff and fs. With `set ngdebug`, ngspice reports that the first iterate after the long step is NaN at every node, in the isolated block and in the macro alike. Every retry at a shorter step starts again from that iterate, so the step is cut down to 1.25e-21 s. The trouble is therefore the long step across a fast, high-gain transition, which lets a Newton iterate run out to a bias where a device evaluation overflows. It is not the MOS ramp capacitor, because a MIM capacitor of about the same value stops too. A larger gmin and a higher iteration limit leave the macro stop where it is, and so does KLU, which takes the same number of iterations for 10% less CPU time. A different abstol or vntol, or no rshunt, changes the step sequence and passes 692.95 ns, but those runs were not carried to the end. A run paused at the last good point passes it when reltol is then set to 1e-4 or 2e-3, or trtol to 1, so each stop depends on the step sequence, and a fix must hold at every pulse end of every condition. In the five isolated cases, trapezoidal integration (15% less CPU time in the macro) still stops in four, KLU in four, and reltol = 5e-4 in one. reltol = 1e-4 passes all five, at about 2.5 times the CPU time of the block. The fix is a maximum step of 0.25 ns in the macro bench, so that no step spans the end of a pulse. In kb_wl_pulse alone it passed all fourteen cases that were run (codes 0 to 7 at ss and codes 2 to 7 at sf, -20 C, 0.9 V, 300 cycles each) for about 7% more CPU time, while 0.5 ns still stopped in four of five. With it and KLU the macro bench runs to the end at every corner and supply end (section 2.2 of the README), for about 25% more CPU time than a 1 ns step with the default solver at tt, 1.2 V.
 
+**Read window that took in the next access.** The column bench judged the read of 1 from 80 ns to the end of the run at 101 ns. With the shorter pulses of the rebuilt generator, the drift bench's judgement at 85 C, 1.32 V on the ff process saw the next access's LE open and fall before 101 ns, and stopped on two LE falls in one window. Each read is now judged within its own clock period, from 80 to 100 ns (`signoff sim` of the drift bench at ff_hot, 2026-12-24, before and after).
+
 **Idle tail longer than needed.** The macro bench ran 1.1 us of idle tail after the checker finished at 113 to 117 cycles, at the 0.25 ns step. The checker's cap is now 140 cycles, above the 137 that calibration at code 7 needs in the Icarus self-check, and the run ends 3.24 us after power-up, which leaves at least 230 ns of tail for the standby current.
 
 **Start state lost with the operating point.** In 4 of 100 mismatch samples at ss, -20 C, 0.9 V, ngspice found no operating point by Newton, gmin stepping or source stepping, and fell back to a transient operating point, which ignores .ic. The output latch then started at the value that the read of 0 should bring, so the read never moved it, and the bench stopped on a read with no move of Q. With `noopiter` the operating point goes straight to gmin stepping, which converged with the start state held in the sample that was rerun. The column bench now also stops with an error when the latch node does not start where .ic puts it, so no sample is judged from a start state that does not hold. A first version stopped whenever the log held a transient operating point, but the DC trip sweep that follows the transient falls back to one in some samples with no harm to the transient, and the clean-clone sign-off run lost four samples to that check.
