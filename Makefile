@@ -9,7 +9,7 @@ VVP     := build/rtl/kb_bench_top.vvp
 RTL     := rtl/kb_cal_fsm.sv
 BENCHTOP:= tb/kb_bench_top.sv
 
-.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc signoff clean
+.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc pulse-skew signoff clean
 
 all: rtl netlists-check layout
 
@@ -48,6 +48,10 @@ macro-tt: all
 # mismatch on top of drift, too long for CI
 drift-mc: all
 	signoff sim sweeps/drift_mc.toml drift_mc
+
+# ramp capacitor and starving devices at opposite process corners
+pulse-skew:
+	$(PYTHON_EXE) benches/pulse_skew.py
 
 signoff: all
 	signoff run $(CONFIG)

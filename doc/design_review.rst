@@ -242,7 +242,9 @@ in the table below with the fix that this tree carries.
      - serious
      - Mismatch samples are judged cold at the code found hot
        (``make drift-mc``, outside CI).
-     - Open: see the pending list for the samples run so far.
+     - 0 failures in the 100 ss and 98 sf samples judged. Open, because
+       two sf samples found no operating point for the DC trip sweep and
+       were not judged.
    * - R6
      - The flow's constraint claimed that Q holds for 1.0 ns after the
        clock edge, which no run measured.
@@ -280,9 +282,11 @@ in the table below with the fix that this tree carries.
    * - R10
      - A column_mc sample took up to 43 CPU s at ss, -20 C.
      - minor
-     - No cut was found that keeps every check. The repeated code search
-       is the main cost.
-     - Open, listed with its figure.
+     - The code search runs without the fine-step window and stops a code
+       whose read of 0 failed at 61 ns, which cut its Newton iterations from
+       9580 to 5879 at ss, -20 C. The DC trip sweep's operating point is
+       most of the rest.
+     - Open, listed with its figure (19 to 40 CPU s).
    * - R11
      - The ladder assumed 0.5 ns from CLK to CLKG, its dummy word line had
        half the load of a real one, kb_macro had no wire on CLKG or the

@@ -136,13 +136,24 @@ SEARCH_HEAD = """.control
 let found = -1
 repeat 1"""
 
+# The search only looks at Q at the clock edges, so it runs without the
+# fine-step window, at the 0.2 ns step that is finer than the macro bench's.
+# A code whose read of 0 fails is stopped at 61 ns, as the read of 1 cannot
+# pass it.
+
 SEARCH_CODE = """alter vcode0 dc = {bit0}
 alter vcode1 dc = {bit1}
 alter vcode2 dc = {bit2}
-alter @vwindow[pwl] = [ {window} ]
+stop when time > 61n
 run
 meas tran q_read0 find v(q) at=60n
-meas tran q_read1 find v(q) at=100n
+let q_read1 = 0
+if q_read0 < {half}
+  delete all
+  resume
+  meas tran q_read1 find v(q) at=100n
+end
+delete all
 if q_read0 < {half} & q_read1 > {half}
   let found = {code}
   break
@@ -389,10 +400,10 @@ def find_code(folder, header, netlist, vdd, name="search"):
 
     Returns (first pass or -1, chosen code, flagged, CPU seconds).
     """
-    steps = [SEARCH_CODE.format(code=code, half=vdd / 2, window=window_points(code), **levels(code, vdd))
-             for code in range(8)]
+    steps = [SEARCH_CODE.format(code=code, half=vdd / 2, **levels(code, vdd)) for code in range(8)]
     control = "\n".join([SEARCH_HEAD] + steps + [SEARCH_TAIL])
-    deck = DECK.format(label="code search", header=header, control=control, **deck_values(netlist, vdd, 0))
+    values = deck_values(netlist, vdd, 0) | {"window": "0 0 1n 0"}
+    deck = DECK.format(label="code search", header=header, control=control, **values)
     log = run_ngspice(deck, folder, name)
     found = re.search(r"(?m)^first_pass = (-?\d+)", log)
     if not found:
