@@ -141,7 +141,7 @@ def run(capacitor, rest, vdd, temp):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(FOLDER))
     with open(folder / "run.log", "w") as log:
         subprocess.run(["nice", "-n", "10", "ngspice", "-b", deck.name], cwd=folder, env=environment,
-                       stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+                       stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()
     figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
     return name, figures

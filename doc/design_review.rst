@@ -83,8 +83,9 @@ The findings of the first review are given in the table below.
      - serious
      - The column bench is cut down, the search runs in one ngspice process
        that stops at the first pass, and the budget is 25 s a sample.
-     - column_mc prints ``cpu_s`` (about 22 s a sample on an idle machine,
-       up to 55 s with every core busy) and ``code``; goal
+     - column_mc prints ``cpu_s`` (19 to 40 s a sample at ss, -20 C with
+       eight to nine runs on the eight cores, a median of 47.5 s in the
+       sign-off run) and ``code``; goal
        ``code_match_slow`` holds its code equal to the macro's at 0.9 V, ss,
        -20 C, met (code 2 in both, sign-off run).
    * - DR7
@@ -93,10 +94,10 @@ The findings of the first review are given in the table below.
      - serious
      - Budgets as recomputed, faults aimed at short benches, every bench
        printing its cycles and CPU seconds, and one timed whole run.
-     - Wall time of the sign-off run recorded in the README (92 min 7 s on
-       8 cores, macro runs 814 core-minutes with twelve runs on the cores).
-       Built, but over the 75-minute budget since every macro run now goes
-       to its end (open with R3's CPU time).
+     - Wall time of the sign-off run recorded in the README (83 minutes on
+       8 cores for commit 5c1e5f4, macro runs 647 CPU-minutes with twelve
+       runs on the cores). Built, but over the 75-minute budget since every
+       macro run now goes to its end (open with R3's CPU time).
    * - DR8
      - The binding stage budgets add to 6.0 ns, so the 5 ns stretch row had no
        budget of its own.

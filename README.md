@@ -39,7 +39,7 @@ The figures of the column, pulse-generator, retention, drift and logic benches a
 
 | Row | Condition | Limit | Value | Source | Run |
 |---|---|---|---|---|---|
-| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | sign-off run, 100 samples a condition, 396 judged (note below) |
+| column_mismatch (read or write failures) | 0.9 V, ss and ff, -20 and 85 C | 0 | 0 | schematic | sign-off run, 100 samples a condition |
 | read_margin_3sigma (own) | same | at least 100 mV | 160.5 mV (ss, -20 C) | schematic | same |
 | le_slack (own), LE fall after the latch node | same, every sample | at least 100 ps | 258 ps (ff, 85 C) | schematic | same |
 | column_code_slow (own) | 0.9 V, ss, -20 C | at most 6 | 2 | schematic | sign-off run, nominal |
@@ -60,7 +60,7 @@ The figures of the column, pulse-generator, retention, drift and logic benches a
 | flow setup and hold slack | slow and fast Liberty, 5% derate | at least 0 ns | setup 1.90 and 1.85 ns, hold 0.40 and 0.14 ns | routed netlist | sign-off run |
 | logic_area (stretch) | placed cells | | 7337 um2 | routed netlist | sign-off run |
 
-In the sign-off run of section 2.5, four of the 400 column samples (three at ss, -20 C and one at ff, -20 C) stopped on a check of the bench that took the DC trip sweep's fallback to a transient operating point for a lost start state. That check was replaced by one on the latch node's start level after the run (design notes, section 2), and the four samples were not judged there. The figures above are over the 396 samples that were judged. The retention figures come from the sign-off run's 400 retention runs, which lost no bit. The drift, pulse-ladder, flow and reset rows were met in the sign-off run too. The figures given for them come from `signoff sim` of the same benches on this tree: the pulse ladder at all ten conditions, drift at the four process corners of `doc/crossings.md`, and the flow once.
+Every one of the 400 column samples was judged in the sign-off run of section 2.5. The retention figures come from the sign-off run's 400 retention runs, which lost no bit. The drift, pulse-ladder, flow and reset rows were met in the sign-off run too. The figures given for them come from `signoff sim` of the same benches on this tree: the pulse ladder at all ten conditions, drift at the four process corners of `doc/crossings.md`, and the flow once.
 
 ### 2.2 Whole macro
 
@@ -68,17 +68,17 @@ The macro bench ran to the end of its sequence at every corner and at both ends 
 
 | Condition | Bit errors | Calibration cycles | Code | Sweep map | Code error | Q changes in writes | Highest WWL in reads (% VDD) | Read access (ns) | Access energy (pJ) | Leakage (nA a bit) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.99 | 1.28 | 1.95 | 0.143 | 4442 |
-| tt, 0.9 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.66 | 1.06 | 0.085 | 4323 |
-| tt, 1.32 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.06 | 1.06 | 2.38 | 0.191 | 4672 |
-| ss, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.55 | 3.89 | 1.05 | 0.018 | 4329 |
-| ss, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.83 | 1.24 | 2.36 | 0.041 | 4855 |
-| ff, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.20 | 1.90 | 1.11 | 4.782 | 3996 |
-| ff, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.54 | 0.91 | 2.51 | 6.438 | 4266 |
-| sf, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.88 | 1.07 | 0.037 | 4594 |
-| sf, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.04 | 1.03 | 2.38 | 0.093 | 4887 |
-| fs, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.52 | 1.07 | 1.244 | 4084 |
-| fs, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.19 | 1.10 | 2.42 | 1.733 | 4400 |
+| tt, 1.2 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.99 | 1.28 | 1.95 | 0.143 | 3582 |
+| tt, 0.9 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.66 | 1.06 | 0.085 | 3446 |
+| tt, 1.32 V, 27 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.06 | 1.06 | 2.38 | 0.191 | 3698 |
+| ss, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.55 | 3.89 | 1.05 | 0.018 | 3575 |
+| ss, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.83 | 1.24 | 2.36 | 0.041 | 3807 |
+| ff, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.20 | 1.90 | 1.11 | 4.782 | 3200 |
+| ff, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.54 | 0.91 | 2.51 | 6.438 | 3386 |
+| sf, 0.9 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.88 | 1.07 | 0.037 | 3524 |
+| sf, 1.32 V, -20 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.04 | 1.03 | 2.38 | 0.093 | 3724 |
+| fs, 0.9 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 0.85 | 2.52 | 1.07 | 1.244 | 3325 |
+| fs, 1.32 V, 85 C | 0 | 17 | 2 | 254 | 0 | 0 | 1.19 | 1.10 | 2.42 | 1.733 | 3551 |
 
 Against the limits, the table gives the following. At 0.9 V, ss, -20 C the read access is 3.89 ns (limit 8 ns, and 5 ns for the stretch row) and the code is 2 (limit 6), the same code that the column bench finds there. Every condition reads all 512 bits without error, takes 17 cycles to calibrate (limit 64) and chooses the code that the rule gives on its own sweep map. No Q bit moves in a write or deselected cycle, and no write word line rises above 1.6% of VDD in a read. At tt, 1.2 V the standby leakage is 0.143 nA a bit (limit 1.5 nA) and the access energy 1.95 pJ (limit 3 pJ).
 
@@ -113,6 +113,22 @@ The same read takes 1.02 ns on the schematic (`signoff sim` of the same bench wi
 
 At sf, two samples stopped because the DC trip sweep found no operating point, by gmin stepping or by source stepping, and they were not judged.
 
+### 2.5 Sign-off run
+
+The whole CI script was run once on a clean clone of commit 5c1e5f4 on 2026-12-25, with an empty HOME and a copy of the shared folder beside it. It took 83 minutes, which is over the 75-minute budget and within the 120-minute limit, and it ended in SIGNOFF OPEN. The drawn column's configuration ended in SIGNOFF PASS within its first minute. In the macro's configuration 33 of the 35 rows passed, and the two rows of the model and the logic bench failed as listed in `signoff/pending`. The eleven macro runs ended 54 to 64 minutes after the start, and the last column samples at 83 minutes. The CPU time of each bench over the run is given in the table below, summed from ngspice's logs by `tools/bench_cpu.py`, with twelve runs sharing the eight cores.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| macro | 11 | 647.0 |
+| column_mc | 401 | 275.1 |
+| pulse_ladder | 10 | 29.4 |
+| drift | 5 | 5.7 |
+| retention | 400 | 4.9 |
+| flow | 1 | no ngspice run |
+| logic_reset | 1 | no ngspice run |
+
+With the cores shared this way, a run costs more CPU time than it does with fewer runs beside it. The macro run at ff, 0.9 V, 85 C took 3200 CPU s here and 1968 s with three other macro runs and a few short column runs beside it on the same day (`doc/crossings.md`). A column sample at ss, -20 C took a median of 47.5 CPU s here, against 19 to 40 s with eight to nine runs on the eight cores.
+
 ## 3 Verification
 
 Every bench is a plain ngspice deck or a Python command that `signoff` runs at the corners of its rows. The macro bench powers the whole macro up from 0 V with no operating point, releases reset, lets the calibration state machine choose the code, runs a march on all 16 words (checkerboard written to every word, then up the addresses reading each word and writing its inverse, then down reading every inverse), requests an eight-code sweep, and stops the clock for an idle tail. The state machine and the bench's pattern checker run in Icarus inside ngspice (d_cosim), and every input reaches the macro through a kit buffer. The column bench finds the corner's code on the nominal column with the state machine's rule and then judges one mismatch sample with the Python measurement in `kondor/`. The drift bench finds the code at one end of supply and temperature and judges it at the other. The retention bench lowers the supply of a column that holds a checkerboard to the standby level for 2 us and reads its cells back.
@@ -132,6 +148,6 @@ make test
 
 `make all` also draws the column (`build/layout/kb_column.gds`), which needs the klayout Python module, and `make layout-png` redraws its picture in `doc/`. `make drift-mc` runs the mismatch samples on top of drift of section 2.4, which took 31 minutes with three jobs beside other runs. `make pulse-skew` runs the pulse ladder with the ramp capacitor and the starving devices at opposite process corners (`doc/crossings.md`, section 4). `python3 tools/bench_cpu.py` sums ngspice's CPU time of each bench over a sign-off run's folder, `build/signoff/kondor_buffer` by default.
 
-The project needs `signoff`, the sign-off command installed on this machine. `make signoff` runs it whole on `signoff/kondor_buffer.toml`, CI also runs it on `signoff/kb_column.toml`, and the last line of each run is the verdict. Only SIGNOFF PASS is signed off. The figures that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which every run prints.
+The project needs `signoff`, the sign-off command installed on this machine. `make signoff` runs it whole on `signoff/kondor_buffer.toml`, CI runs it on both configurations side by side, `signoff/kondor_buffer.toml` and `signoff/kb_column.toml`, and prints each log when its run ends. The last line of each run is the verdict. Only SIGNOFF PASS is signed off. The figures that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which every run prints.
 
 Python 3.11 with numpy and pytest is used by the measurements and tests. scipy, which the specification names, is not imported by any file, so it is not installed.

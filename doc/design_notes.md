@@ -62,7 +62,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Macro run over its CPU budget.** A macro run at ss, -20 C, 0.9 V costs about 50 CPU-minutes against a budget of 25. Three cuts were tried. A 0.25 ns maximum step with KLU is what lets the run finish at every condition (previous note), at 2993 s. Backward Euler (maxord = 1) with a 1 ns step did not stop in the isolated pulse-generator case, but was still running after 300 s where the 0.25 ns step needs 181 s, so it was dropped. A shorter idle tail (above) brought the run with this tree's larger control and pulse blocks to 2989 s. The budget is not met.
 
-**Sign-off run over its time limit.** The clean-clone sign-off run of commit 16ccecb took 127 minutes against a limit of 120. Each of the 404 column runs repeated the code search on the nominal column, two transients with the fine-step window that the judged read needs, and the search took more than half of a run's Newton iterations. The search looks only at Q at the clock edges, so it now runs at the 0.2 ns step alone, and a code whose read of 0 has failed is stopped at 61 ns. At ss, -20 C, 0.9 V the search takes 5879 iterations instead of 9580 and finds the same first pass (ngspice on the search deck of one sample, 2026-12-25). `signoff sim` of column_mc with 8 samples at each of the four conditions of the mismatch rows found code 2 and no failure in every run. The drawn column's configuration now runs beside the macro's in CI instead of after it. A DC trip sweep that starts with source stepping (`gminsteps=0`) saved up to 3700 iterations in the samples where gmin stepping failed, and gave the same trip in 20 samples, but it was not adopted, because a sample whose sweep found no operating point would stop the sign-off run.
+**Sign-off run over its time limit.** The clean-clone sign-off run of commit 16ccecb took 127 minutes against a limit of 120. Each of the 401 column runs repeated the code search on the nominal column, two transients with the fine-step window that the judged read needs, and the search took more than half of a run's Newton iterations. The search looks only at Q at the clock edges, so it now runs at the 0.2 ns step alone, and a code whose read of 0 has failed is stopped at 61 ns. At ss, -20 C, 0.9 V the search takes 5879 iterations instead of 9580 and finds the same first pass (ngspice on the search deck of one sample, 2026-12-25). `signoff sim` of column_mc with 8 samples at each of the four conditions of the mismatch rows found code 2 and no failure in every run. The drawn column's configuration now runs beside the macro's in CI instead of after it. The clean-clone sign-off run of commit 5c1e5f4 then took 83 minutes, with the column samples at 275 CPU-minutes in all, so the limit is kept and the 75-minute budget is not. A DC trip sweep that starts with source stepping (`gminsteps=0`) saved up to 3700 iterations in the samples where gmin stepping failed, and gave the same trip in 20 samples, but it was not adopted, because a sample whose sweep found no operating point would stop the sign-off run.
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
