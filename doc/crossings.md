@@ -70,7 +70,7 @@ The figures of every run are given in the table below. Widths and the code 7 end
 | sf | sf | 1.32 V, 85 C | 0.404 | 2.133 | 26.2 to 27.8% | 2.68 | 279 | 246 | none |
 | fs | fs | 1.32 V, 85 C | 0.400 | 1.971 | 25.0 to 26.7% | 2.53 | 290 | 259 | none |
 
-The steps (25 to 30%) and the order of LE before WL before PCB were judged in every run. The code 0 width (1.0 to 1.6 ns) and the code 7 end (at most 12 ns) were judged at 0.9 V, -20 C only, where they are written. Note that the code 0 width row is written for ss alone, so its misses with the other devices at ff, sf or fs follow from that process and not from the skew, as the unskewed runs at ff and sf show. The only step missed is in the unskewed ff run at 0.9 V, -20 C (30.36% from code 0 to 1), which is not a skew and not a sign-off corner.
+The steps (25 to 30%) and the order of LE before WL before PCB were judged in every run. The code 0 width (1.0 to 1.6 ns) and the code 7 end (at most 12 ns) were judged at 0.9 V, -20 C only, where they are written. Note that the code 0 width row is written for ss alone, so its misses with the other devices at ff, sf or fs follow from that process and not from the skew, as the unskewed runs at ff and sf show. The only step missed is in the unskewed ff run at 0.9 V, -20 C (30.36% from code 0 to 1), which is not a skew and not a sign-off corner. It is a point of the operating range all the same, so it is listed in `signoff/pending`.
 
 No skew broke a row that its unskewed reference met. The capacitor's corner scales every width by about the same factor, so the steps move by 2 points at most. With the other devices at ss, an ff capacitor lengthens code 0 by 8.6% and code 7 by 15% at 0.9 V, -20 C, and the code 7 end moves from 9.32 to 10.44 ns, which leaves 1.56 ns to the 12 ns limit. The code 0 width of that skew, 1.433 ns, stays below 1.6 ns. An ss capacitor with the other devices at ff shortens the pulses by 8 to 10% at 0.9 V, -20 C. The likely cause is that the kit moves the oxide thickness of the lv PMOS by 4% each way (0.96 at ff, 1.04 at ss) together with its threshold, and the capacitor's charge per volt follows both while the starving current follows only its own devices. The change is larger at code 7 than at code 0, because the fixed delay of the detector and the logic is a larger share of the short code 0 pulse.
 
