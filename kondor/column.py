@@ -146,14 +146,13 @@ alter vcode1 dc = {bit1}
 alter vcode2 dc = {bit2}
 stop when time > 61n
 run
+delete all
 meas tran q_read0 find v(q) at=60n
 let q_read1 = 0
 if q_read0 < {half}
-  delete all
   resume
   meas tran q_read1 find v(q) at=100n
 end
-delete all
 if q_read0 < {half} & q_read1 > {half}
   let found = {code}
   break
