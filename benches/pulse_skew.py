@@ -13,6 +13,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "pulse_skew"
@@ -31,9 +32,11 @@ CONDITIONS = [(0.9, -20), (1.32, 85)]
 # passive corners of each process, as in its sign-off corner
 PASSIVES = {"ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 
-STEP_MIN, STEP_MAX = 25.0, 30.0
-WIDTH0_MIN, WIDTH0_MAX = 1.0, 1.6
-END7_MAX = 12.0
+# limits of the pulse-ladder rows, as the sign-off configuration gives them
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "kondor_buffer.toml").read_text())["spec"]}
+STEP_MIN, STEP_MAX = ROWS["pulse_step_min"]["min"], ROWS["pulse_step_max"]["max"]
+WIDTH0_MIN, WIDTH0_MAX = ROWS["pulse_code0_slow_min"]["min"], ROWS["pulse_code0_slow_max"]["max"]
+END7_MAX = ROWS["pulse_end7_slow"]["max"]
 
 
 # ----------------------------------------------------------------------------
