@@ -40,6 +40,8 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Drawn column slower than its schematic.** The first drawing of kb_column, with the old pass-gate sense and tracks at 0.48 um pitch, read in 2.93 ns at ss, -20 C, 0.9 V on the capacitance-only extraction against 0.88 ns on the schematic. The latch node x carried 21 fF, mostly coupling to its neighbouring tracks. Track pitch was raised to 0.96 um, gate-track pitch to 0.70 um, and a VDD track now runs between RBL and so, which gave 1.67 ns against 0.95 ns on the schematic with the first cut of the new sense. With the sense as it stands the read is 1.80 ns extracted against 1.02 ns on the schematic (`signoff sim` of the drawn column's bench, 2026-12-24). The sense and write driver are each drawn as one row of devices, about 3.5 times the cell pitch wide, and their long tracks are the rest of the gap. The first drawing also failed DRC on pSD.k (tap implant, now 0.52 um), M1.d (via landings, now 0.21 by 0.445 um), M2.c1 (straps now run 0.2 um past the last cell), M2.b (supply straps now 0.25 um apart) and M1.b (the WWL track moved 20 nm away from the qb track).
 
+**Ladder step above 30% at ff, -20 C.** With every device at ff, at 0.9 V and -20 C, the step from code 0 to code 1 is 30.36%, against the 30% that the ladder rows allow at the sign-off corners. Its cause was not analysed. This point lies inside the operating range but is not a sign-off corner. The circuit was not changed, and the case is listed in `signoff/pending` (`make pulse-skew`, 2026-12-25).
+
 ## 2 Benches
 
 **Seven times the run time under XSPICE.** ngspice cuts trtol from 7 to 1 when a circuit holds XSPICE devices, which the d_cosim bridges are. A 300 ns run of the macro took 226 s with reltol = 1e-4 and 112 s with trtol back at 7 (`.options xtrtol=7`) and reltol = 1e-3, against 827 s for 400 ns at first. The macro and column benches use the faster settings.
@@ -63,6 +65,8 @@ Each note records a failure met while designing the macro, with its cause and th
 **Macro run over its CPU budget.** A macro run at ss, -20 C, 0.9 V costs about 50 CPU-minutes against a budget of 25. Three cuts were tried. A 0.25 ns maximum step with KLU is what lets the run finish at every condition (previous note), at 2993 s. Backward Euler (maxord = 1) with a 1 ns step did not stop in the isolated pulse-generator case, but was still running after 300 s where the 0.25 ns step needs 181 s, so it was dropped. A shorter idle tail (above) brought the run with this tree's larger control and pulse blocks to 2989 s. The budget is not met.
 
 **Sign-off run over its time limit.** The clean-clone sign-off run of commit 16ccecb took 127 minutes against a limit of 120. Each of the 401 column runs repeated the code search on the nominal column, two transients with the fine-step window that the judged read needs, and the search took more than half of a run's Newton iterations. The search looks only at Q at the clock edges, so it now runs at the 0.2 ns step alone, and a code whose read of 0 has failed is stopped at 61 ns. At ss, -20 C, 0.9 V the search takes 5879 iterations instead of 9580 and finds the same first pass (ngspice on the search deck of one sample, 2026-12-25). `signoff sim` of column_mc with 8 samples at each of the four conditions of the mismatch rows found code 2 and no failure in every run. The drawn column's configuration now runs beside the macro's in CI instead of after it. The clean-clone sign-off run of commit 5c1e5f4 then took 83 minutes, with the column samples at 275 CPU-minutes in all, so the limit is kept and the 75-minute budget is not. A DC trip sweep that starts with source stepping (`gminsteps=0`) saved up to 3700 iterations in the samples where gmin stepping failed, and gave the same trip in 20 samples, but it was not adopted, because a sample whose sweep found no operating point would stop the sign-off run.
+
+**Vanishing timestep at a clock edge, fs, 0.9 V, -20 C.** The macro bench at this crossing stopped at 2.231 us, about 1 ns after a rising clock edge in the sweep, with CLKG at half the supply. ngspice cut the step to 3e-22 s after 1313 Newton iterations at the last timepoint and named the first node of the bench's clock buffer. The last accepted steps before the stop were about 50 to 100 ps, so this is not the long step across a pulse end of the note above. The cause was not found and nothing was changed. The sign-off conditions are not affected, and the case is listed in `signoff/pending` (`signoff sim` of the macro bench at fs_hot, 0.9 V, -20 C, 2026-12-25).
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
