@@ -9,7 +9,7 @@ VVP     := build/rtl/kb_bench_top.vvp
 RTL     := rtl/kb_cal_fsm.sv
 BENCHTOP:= tb/kb_bench_top.sv
 
-.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc pulse-skew signoff clean
+.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc pulse-skew logic signoff clean
 
 all: rtl netlists-check layout
 
@@ -52,6 +52,10 @@ drift-mc: all
 # ramp capacitor and starving devices at opposite process corners
 pulse-skew:
 	$(PYTHON_EXE) benches/pulse_skew.py
+
+# cocotb cases of the calibration logic on the macro model
+logic:
+	$(PYTHON) benches/logic_tests.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -234,17 +234,24 @@ def gate_load(node, devices, count, vdd="vdd", vss="0"):
     return lines
 
 
-def loads():
-    """Gates of the 15 other columns and 14 other row drivers, and kb_macro's wire, on every shared line."""
+def loads(rows=14, columns=15, word_lines=True):
+    """Gates of the row drivers and columns that a deck leaves out, and kb_macro's wire, on every shared line.
+
+    The column bench holds two row drivers and one column, so 14 and 15 are
+    left out. Without word lines, the two lines of the deck's own row are
+    not loaded.
+    """
+    shared = [
+        ("pulse",    [("kb_row_driver", "PULSE", rows)],                                  "pulse"),
+        ("re",       [("kb_row_driver", "RE", rows)],                                     "re"),
+        ("we",       [("kb_row_driver", "WE", rows), ("kb_write_driver", "WE", columns)], "we"),
+        ("latch_en", [("kb_precharge_sense", "LE", columns)],                             "le"),
+        ("pcb",      [("kb_precharge_sense", "PCB", columns)],                            "pcb")]
+    if word_lines:
+        shared += [("rwl", [("kb_bitcell", "RWL", columns)], None),
+                   ("wwl", [("kb_bitcell", "WWL", columns)], None)]
     lines = []
-    for node, parts, wire in (
-            ("pulse",    [("kb_row_driver", "PULSE", 14)],                               "pulse"),
-            ("re",       [("kb_row_driver", "RE", 14)],                                  "re"),
-            ("we",       [("kb_row_driver", "WE", 14), ("kb_write_driver", "WE", 15)],   "we"),
-            ("latch_en", [("kb_precharge_sense", "LE", 15)],                             "le"),
-            ("pcb",      [("kb_precharge_sense", "PCB", 15)],                            "pcb"),
-            ("rwl",      [("kb_bitcell", "RWL", 15)],                                    None),
-            ("wwl",      [("kb_bitcell", "WWL", 15)],                                    None)):
+    for node, parts, wire in shared:
         devices = []
         for cell, gate, count in parts:
             devices += [device for device in gate_devices(cell, gate) for _ in range(count)]
@@ -280,16 +287,22 @@ def control_slice():
     if clocks is None or not used <= wanted:
         raise BenchError(f"kb_control no longer splits into the bench's control slice (uses {sorted(used - wanted)})")
 
+    lines = [".subckt column_control CLK CEN WEN CLKG RE WE VDD VSS"] + kept + flop_clock_load(clocks, dropped)
+    return "\n".join(lines + [".ends column_control"])
+
+
+def flop_clock_load(clocks, count):
+    """The clock gates of count kb_control flops on the two clock phases, inside a subcircuit."""
     _, flop = subckt_body(CELLS / "kb_control.spice", "kb_control_flop")
-    lines = [".subckt column_control CLK CEN WEN CLKG RE WE VDD VSS"] + kept
+    lines = []
     for clock, port in zip(clocks, ("CK", "CKB")):
         devices = []
         for line in flop:
             found = DEVICE.match(line)
             if found and found[3].upper() == port:
-                devices += [(found[6].lower(), parameter(found[7], "w"), parameter(found[7], "l"))] * dropped
+                devices += [(found[6].lower(), parameter(found[7], "w"), parameter(found[7], "l"))] * count
         lines += gate_load(clock, devices, 1, vdd="VDD", vss="VSS")
-    return "\n".join(lines + [".ends column_control"])
+    return lines
 
 
 # ----------------------------------------------------------------------------

@@ -29,6 +29,8 @@ VIA1    = (19, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
 NWELL   = (31, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
 TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # ----------------------------------------------------------------------------
@@ -282,208 +284,422 @@ def draw_bitcell(layout, devices, sizes):
 
 
 # ----------------------------------------------------------------------------
-# Periphery rows
+# Periphery drawing helpers
 # ----------------------------------------------------------------------------
-# Each periphery block is one row of devices. Source and drain strips rise on
-# Metal2 to a Metal3 track for their net above the row, and gates fall on
-# poly to a Metal1 track below it. A net on both sides is joined by a Metal2
-# link through a gap in the row.
 
-# Tracks are spread to three times the minimum pitch. At 0.48 um the sense
-# latch node x carried 21 fF, mostly coupling to y and leb, and the read of
-# 0 at 0.9 V, slow, -20 C took three times as long as on the schematic.
-DEVICE_GAP   = 0.34
-TRACK_PITCH  = 0.96
-GATE_PITCH   = 0.70
+METALS = [METAL1, METAL2, METAL3, METAL4]
+VIAS   = [VIA1, VIA2, VIA3]
 
 
-class Row:
-    def __init__(self, cell, devices, sizes, top_y, upper_nets, lower_nets):
+def hwire(cell, layer, x1, x2, y, width):
+    rect(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width, end=0.15):
+    """Vertical line whose ends run far enough past a via at either end."""
+    rect(cell, layer, x - width / 2, min(y1, y2) - end, x + width / 2, max(y1, y2) + end)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from one metal up to another, with a landing pad on each."""
+    for level in range(low, high):
+        square(cell, VIAS[level - 1], x, y, 0.19)
+    for level in range(low, high + 1):
+        square(cell, METALS[level - 1], x, y, 0.30 if level == 1 else 0.38)
+
+
+def landing(cell, x, y):
+    """Via1 from a Metal1 track onto a Metal2 line drawn separately."""
+    square(cell, METAL1, x, y, 0.30)
+    via1(cell, x, y)
+
+
+def across(cell, layer, y, width):
+    """Line across the whole pitch, so that abutted columns join it."""
+    rect(cell, layer, 0, y - width / 2, CELL_W, y + width / 2)
+
+
+def rail(cell, y):
+    across(cell, METAL1, y, 0.30)
+
+
+def well_tie(cell, x, y):
+    rect(cell, ACTIV, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    contact(cell, x, y)
+
+
+def substrate_tie(cell, x, y):
+    rect(cell, ACTIV, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    rect(cell, PSD, x - 0.26, y - 0.26, x + 0.26, y + 0.26)
+    contact(cell, x, y)
+
+
+# ----------------------------------------------------------------------------
+# Device chains
+# ----------------------------------------------------------------------------
+# A chain is a run of kit device cells in one diffusion, each placed on the
+# right-hand strip of the one before. Only cells with the same strip height
+# are chained, so that the shared contacts coincide. A part names the
+# schematic device, its left and right nets and, for a finger, its width.
+
+
+class Chain:
+    def __init__(self, cell, devices, sizes, parts, x, edge, face):
+        layout = cell.layout()
         self.cell = cell
-        self.devices = devices
-        self.sizes = sizes
-        self.upper_nets = upper_nets
-        self.lower_nets = lower_nets
-        self.top_y = top_y
+        self.strips = []
+        self.gates = {}
+        placed = []
+        heights = set()
+        for part in parts:
+            name, left, right = part[:3]
+            kind, w, l, _ = sizes[name]
+            variant = devices.cell(kind, part[3] if len(part) > 3 else w, l)
+            active = variant.dbbox_per_layer(layout.layer(*ACTIV))
+            heights.add(round(active.height(), 3))
+            placed.append((name, left, right, variant, x, active))
+            x += active.width() - 0.30
+        if len(heights) != 1:
+            sys.exit(f"kb_column: chain of {[p[0] for p in parts]} mixes strip heights")
+        height = heights.pop()
 
-    def track_y(self, net):
-        return self.top_y - self.upper_nets.index(net) * TRACK_PITCH
+        # "down": gate channel below the chain, edge is the active bottom
+        self.bottom = edge if face == "down" else edge - height
+        self.top = self.bottom + height
+        self.edge = edge
+        for name, left, right, variant, at, active in placed:
+            cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(dbu(at), dbu(self.bottom))))
+            if self.strips and self.strips[-1][1] != left:
+                sys.exit(f"kb_column: {name} does not share {self.strips[-1][1]} with its neighbour")
+            if not self.strips:
+                self.strips.append((at + 0.15, left))
+            self.strips.append((at + active.width() - 0.15, right))
+            poly = variant.dbbox_per_layer(layout.layer(*GATPOLY))
+            self.gates.setdefault(name, []).append((at + poly.left, at + poly.right))
+        self.right = x + 0.30
 
-    def gate_y(self, net):
-        return -0.31 - self.lower_nets.index(net) * GATE_PITCH + self.base_y
+    def strip(self, index):
+        return self.strips[index][0]
 
-    def build(self, order):
-        heights = [float(self.sizes[item[1]][1].rstrip("u")) for item in order if item[0] == "dev"]
-        lowest_track = self.top_y - (len(self.upper_nets) - 1) * TRACK_PITCH
-        self.base_y = lowest_track - 0.8 - max(max(heights), 0.30)
-        upper = {net: [] for net in self.upper_nets}
-        lower = {net: [] for net in self.lower_nets}
-        wells = []
-        x = 0.0
-        previous = None
+    def gate(self, name, finger=0):
+        return self.gates[name][finger]
 
-        for item in order:
-            kind = item[0]
-            if kind == "dev":
-                _, name, left_net, right_net = item
-                device_kind, w, l, nets = self.sizes[name]
-                gate_net = nets[1]
-                if previous and previous != device_kind:
-                    x += 0.40
-                pins = self.devices.place(self.cell, device_kind, w, l, x, self.base_y)
-                for pin, net in ((pins.left, left_net), (pins.right, right_net)):
-                    metal1_via1(self.cell, *pin)
-                    upper[net].append(pin)
-                gate_y = self.gate_y(gate_net)
-                rect(self.cell, GATPOLY, pins.gate[0], gate_y, pins.gate[1], pins.gate_bottom + 0.03)
-                poly_contact(self.cell, pins.gate_center, gate_y)
-                lower[gate_net].append(pins.gate_center)
-                if device_kind == "pmos":
-                    wells.append((pins.x, pins.x + pins.width, pins.height))
-                x += pins.width + DEVICE_GAP
-                previous = device_kind
-            elif kind == "ptap":
-                x += 0.16
-                rect(self.cell, ACTIV, x, self.base_y, x + 0.36, self.base_y + 0.36)
-                rect(self.cell, PSD, x - 0.08, self.base_y - 0.08, x + 0.44, self.base_y + 0.44)
-                contact(self.cell, x + 0.18, self.base_y + 0.18)
-                square(self.cell, METAL1, x + 0.18, self.base_y + 0.18, 0.31)
-                via1(self.cell, x + 0.18, self.base_y + 0.18)
-                upper["VSS"].append((x + 0.18, self.base_y + 0.18))
-                x += 0.36 + DEVICE_GAP + 0.16
-            elif kind == "ntap":
-                x += 0.16
-                rect(self.cell, ACTIV, x, self.base_y, x + 0.36, self.base_y + 0.36)
-                contact(self.cell, x + 0.18, self.base_y + 0.18)
-                square(self.cell, METAL1, x + 0.18, self.base_y + 0.18, 0.31)
-                via1(self.cell, x + 0.18, self.base_y + 0.18)
-                upper["VDD"].append((x + 0.18, self.base_y + 0.18))
-                wells.append((x, x + 0.36, 0.36))
-                x += 0.36 + DEVICE_GAP + 0.16
-                previous = "pmos"
-            elif kind == "link":
-                net = item[1]
-                x += 0.11
-                link_x = x + 0.10
-                bottom = self.gate_y(net)
-                rect(self.cell, METAL2, link_x - 0.10, bottom - 0.145, link_x + 0.10, self.track_y(net) + 0.145)
-                via1(self.cell, link_x, bottom)
-                via2(self.cell, link_x, self.track_y(net))
-                upper[net].append((link_x, None))
-                lower[net].append(link_x)
-                x += 0.20 + 0.45
-                previous = "link"
+    @property
+    def middle(self):
+        return (self.bottom + self.top) / 2
 
-        # source and drain stubs up to their tracks
-        for net, pins in upper.items():
-            track = self.track_y(net)
-            for px, py in pins:
-                if py is not None:
-                    rect(self.cell, METAL2, px - 0.10, py - 0.145, px + 0.10, track + 0.145)
-                    via2(self.cell, px, track)
-            if pins:
-                xs = [p[0] for p in pins]
-                rect(self.cell, METAL3, min(xs) - 0.15, track - 0.12, max(xs) + 0.15, track + 0.12)
+    def pad(self, name, y, finger=0):
+        """Gate contact in the channel at height y."""
+        left, right = self.gate(name, finger)
+        rect(self.cell, GATPOLY, left, self.edge, right, y)
+        centre = (left + right) / 2
+        poly_contact(self.cell, centre, y)
+        square(self.cell, METAL1, centre, y, 0.30)
+        return centre
 
-        # gate tracks
-        for net, xs in lower.items():
-            if xs:
-                y = self.gate_y(net)
-                rect(self.cell, METAL1, min(xs) - 0.15, y - 0.13, max(max(xs) + 0.15, min(xs) + 0.40), y + 0.13)
+    def via(self, index, y=None):
+        """Via1 on a source or drain strip, for a Metal2 line."""
+        x = self.strip(index)
+        y = self.middle if y is None else y
+        square(self.cell, METAL1, x, y, 0.30)
+        via1(self.cell, x, y)
+        rect(self.cell, METAL2, x - 0.10, y - 0.15, x + 0.10, y + 0.15)
+        return x, y
 
-        # wells over each run of PMOS and well ties
-        runs = []
-        for left, right, height in wells:
-            if runs and left - runs[-1][1] < 1.0:
-                runs[-1] = (runs[-1][0], right, max(runs[-1][2], height))
-            else:
-                runs.append((left, right, height))
-        for left, right, height in runs:
-            rect(self.cell, NWELL, left - 0.31, self.base_y - 0.31, right + 0.31, self.base_y + height + 0.31)
+    def fill(self, index):
+        """Metal1 on a strip that carries no wire, up to the minimum area."""
+        square(self.cell, METAL1, self.strip(index), self.middle, 0.30)
 
-        self.upper = upper
-        self.lower = lower
-        self.bottom_y = self.gate_y(self.lower_nets[-1]) - 0.13
-
-    def reach(self, net, x):
-        """Carry a track out to a vertical line at x, with its via."""
-        track = self.track_y(net)
-        xs = [p[0] for p in self.upper[net]] + [x]
-        rect(self.cell, METAL3, min(xs) - 0.15, track - 0.12, max(xs) + 0.15, track + 0.12)
-        via2(self.cell, x, track)
-        return track
-
-    def left_end(self, net):
-        """Left end of a net's track, where its port label goes."""
-        if net in self.lower:
-            return min(self.lower[net]) - 0.05, self.gate_y(net)
-        return min(p[0] for p in self.upper[net]) - 0.05, self.track_y(net)
+    def out(self, index, y):
+        """Strip straight out to a rail on the side away from the channel."""
+        x = self.strip(index)
+        rect(self.cell, METAL1, x - 0.08, min(y, self.bottom), x + 0.08, max(y, self.top))
 
 
-SENSE_ORDER = [
-    ("ptap",),
-    ("dev", "xlen",  "VSS",    "leb"),
-    ("dev", "xfn1",  "VSS",    "fn"),
-    ("dev", "xfn2",  "fn",     "x"),
-    ("dev", "xinnc", "x",      "x_down"),
-    ("dev", "xinnr", "x_down", "VSS"),
-    ("dev", "xsn",   "VSS",    "so"),
-    ("dev", "xmn",   "VSS",    "y"),
-    ("dev", "xon",   "VSS",    "Q"),
-    ("link", "leb"),
-    ("link", "so"),
-    ("link", "RBL"),
-    ("link", "y"),
-    ("link", "x"),
-    ("ntap",),
-    ("dev", "xop",   "Q",      "VDD"),
-    ("dev", "xmp",   "VDD",    "y"),
-    ("dev", "xfp1",  "VDD",    "fp"),
-    ("dev", "xfp2",  "fp",     "x"),
-    ("dev", "xinpc", "x",      "x_up"),
-    ("dev", "xinpr", "x_up",   "VDD"),
-    ("dev", "xsp",   "VDD",    "so"),
-    ("dev", "xkeep", "VDD",    "RBL"),
-    ("dev", "xpre",  "RBL",    "VDD"),
-    ("dev", "xlep",  "VDD",    "leb"),
-]
-SENSE_UPPER = ["RBL", "VDD", "so", "fp", "x", "fn", "leb", "VSS", "y", "x_up", "x_down", "Q"]
-SENSE_LOWER = ["RBL", "PCB", "so", "LE", "x", "leb", "y"]
-
-WRITE_ORDER = [
-    ("ptap",),
-    ("dev", "xdn",     "db",   "VSS"),
-    ("dev", "xwbl_e",  "WBL",  "nbl"),
-    ("dev", "xwbl_d",  "nbl",  "VSS"),
-    ("dev", "xwblb_d", "VSS",  "nblb"),
-    ("dev", "xwblb_e", "nblb", "WBLB"),
-    ("link", "db"),
-    ("link", "WBL"),
-    ("link", "WBLB"),
-    ("ntap",),
-    ("dev", "xdp",      "db",   "VDD"),
-    ("dev", "xrst_bl",  "WBL",  "VDD"),
-    ("dev", "xcp_bl",   "WBL",  "VDD"),
-    ("dev", "xcp_blb",  "VDD",  "WBLB"),
-    ("dev", "xrst_blb", "VDD",  "WBLB"),
-]
-WRITE_UPPER = ["WBL", "WBLB", "db", "nbl", "nblb", "VDD", "VSS"]
-WRITE_LOWER = ["D", "db", "WE", "WBL", "WBLB"]
+def bar(upper, upper_gate, lower, lower_gate, contact_y=None):
+    """Join a gate above a channel to one below it in poly."""
+    cell = upper.cell
+    upper_left, upper_right = upper.gate(*upper_gate)
+    lower_left, lower_right = lower.gate(*lower_gate)
+    middle = (upper.bottom + lower.top) / 2
+    rect(cell, GATPOLY, upper_left, middle - 0.10, upper_right, upper.bottom)
+    rect(cell, GATPOLY, lower_left, lower.top, lower_right, middle + 0.10)
+    if contact_y is None:
+        return None
+    left, right = (upper_left, upper_right) if contact_y > middle else (lower_left, lower_right)
+    centre = (left + right) / 2
+    poly_contact(cell, centre, contact_y)
+    square(cell, METAL1, centre, contact_y, 0.30)
+    return centre
 
 
-def check_nets(order, sizes):
-    """Stop if a row's hand-written nets disagree with the schematic."""
-    for item in order:
-        if item[0] != "dev":
-            continue
-        name, left, right = item[1:]
-        drain, _, source, _ = sizes[name][3]
-        if {left, right} != {drain, source}:
-            sys.exit(f"kb_column: {name} is drawn between {left} and {right}, "
-                     f"the schematic has {drain} and {source}")
-    drawn = {item[1] for item in order if item[0] == "dev"}
-    if drawn != set(sizes):
-        sys.exit(f"kb_column: devices not drawn: {sorted(set(sizes) - drawn)}")
+def check_parts(chains, sizes):
+    """Stop if the drawn chains disagree with the schematic."""
+    widths = {}
+    for parts in chains:
+        for part in parts:
+            name, left, right = part[:3]
+            _, w, _, nets = sizes[name]
+            drain, _, source, _ = nets
+            if {left, right} != {drain, source}:
+                sys.exit(f"kb_column: {name} is drawn between {left} and {right}, "
+                         f"the schematic has {drain} and {source}")
+            finger = part[3] if len(part) > 3 else w
+            widths[name] = widths.get(name, 0) + float(finger.rstrip("u"))
+    for name, (_, w, _, _) in sizes.items():
+        if abs(widths.get(name, 0) - float(w.rstrip("u"))) > 1e-6:
+            sys.exit(f"kb_column: {name} is drawn {widths.get(name, 0)}u wide, the schematic has {w}")
+
+
+# ----------------------------------------------------------------------------
+# Periphery
+# ----------------------------------------------------------------------------
+# Three rows of device pairs lie under the array, inside its 8.6 um pitch.
+# Gates are contacted in a channel between the two halves of a row, and
+# supply strips run straight out to the rails on the far side. PCB, LE, WE
+# and the rails cross the whole pitch and join those of the next column.
+#
+#   row A  sense front end: RBL inverters, clocked input stack, precharge
+#   row B  latch and Q driver
+#   row C  write driver
+
+PAD_GAP = 0.35       # active edge to the first channel track
+TRACK   = 0.50       # channel track pitch
+RAIL    = 0.35       # outer active edge to its rail centre, beyond the strips
+
+# Sense parts. xinpr and xinpc are folded into 1.5 um fingers around one x
+# drain, and their shared x_up strips are joined under the row.
+SENSE_N = [("xsn", "so", "VSS"), ("xinnr", "VSS", "x_down"), ("xinnc", "x_down", "x")]
+SENSE_P = [("xsp", "so", "VDD"),
+           ("xinpr", "VDD", "x_up", "1.50u"), ("xinpc", "x_up", "x", "1.50u"),
+           ("xinpc", "x", "x_up", "1.50u"), ("xinpr", "x_up", "VDD", "1.50u")]
+PRECHARGE = [("xpre", "VDD", "RBL")]
+KEEPER    = [("xkeep", "RBL", "VDD")]
+LATCH_P = [[("xop", "Q", "VDD")], [("xmp", "VDD", "y")],
+           [("xfp1", "VDD", "fp"), ("xfp2", "fp", "x")], [("xlep", "VDD", "leb")]]
+LATCH_N = [[("xon", "Q", "VSS")], [("xmn", "VSS", "y")],
+           [("xfn1", "VSS", "fn"), ("xfn2", "fn", "x")], [("xlen", "VSS", "leb")]]
+
+# Write driver parts
+WRITE_P = [("xrst_bl", "VDD", "WBL"), ("xcp_bl", "WBL", "VDD"), ("xcp_blb", "VDD", "WBLB"),
+           ("xrst_blb", "WBLB", "VDD"), ("xdp", "VDD", "db")]
+WRITE_N = [("xwbl_e", "WBL", "nbl"), ("xwbl_d", "nbl", "VSS"),
+           ("xwblb_d", "VSS", "nblb"), ("xwblb_e", "nblb", "WBLB")]
+DATA_N  = [("xdn", "db", "VSS")]
+
+# x positions, left end of each chain
+SENSE_N_X   = 4.45
+SENSE_P_X   = 4.43
+PRECHARGE_X = 1.46
+KEEPER_X    = 2.48
+LATCH_X     = [2.95, 4.00, 5.05, 6.67]
+LATCH_N_X   = [2.92, 4.00, 5.02, 6.67]
+WRITE_X     = 1.00
+DATA_N_X    = 3.55
+
+# Supply straps of the array carried down the right-hand side
+VSS_SPINE = 7.75
+VDD_SPINE = 8.30
+
+
+def draw_sense(top, devices, sizes, at):
+    # row A, N half just under the array's VSS rail
+    n_bottom = -0.95
+    tracks = [n_bottom - PAD_GAP - i * TRACK for i in range(3)]
+    p_top = tracks[-1] - PAD_GAP
+    sense_n = Chain(top, devices, sizes, SENSE_N, SENSE_N_X, n_bottom, "down")
+    sense_p = Chain(top, devices, sizes, SENSE_P, SENSE_P_X, p_top, "up")
+    pre = Chain(top, devices, sizes, PRECHARGE, PRECHARGE_X, p_top, "up")
+    keep = Chain(top, devices, sizes, KEEPER, KEEPER_X, p_top, "up")
+
+    # RBL gates, the drop from the array and the precharge and keeper drains
+    bar(sense_n, ("xsn",), sense_p, ("xsp",), tracks[0])
+    bar(sense_n, ("xinnr",), sense_p, ("xinpr", 0), tracks[0])
+    rbl_x = sense_p.pad("xinpr", tracks[0], finger=1)
+    keep.out(0, tracks[0])
+    hwire(top, METAL1, keep.strip(0), rbl_x, tracks[0], 0.20)
+    rect(top, METAL2, at["RBL"] - 0.10, tracks[0] - 0.15, at["RBL"] + 0.10, 0)
+    via1(top, at["RBL"], tracks[0])
+    link_y = pre.bottom - 0.30
+    pre.out(1, link_y)
+    keep.out(0, link_y)
+    hwire(top, METAL1, pre.strip(1), keep.strip(0), link_y, 0.20)
+
+    # so to the keeper gate, on Metal2 clear of the RBL poly
+    so_n = sense_n.via(0)
+    so_drop = keep.right + 0.05
+    hwire(top, METAL2, so_drop, so_n[0], so_n[1], 0.30)
+    vwire(top, METAL2, so_drop, so_n[1], tracks[2], 0.20)
+    landing(top, so_drop, tracks[2])
+    keep_x = keep.pad("xkeep", tracks[2])
+    hwire(top, METAL1, keep_x, sense_p.strip(0), tracks[2], 0.30)
+    sense_p.out(0, tracks[2])
+
+    # leb on the clocked PMOS gates
+    leb_x = [sense_p.pad("xinpc", tracks[2], finger) for finger in (0, 1)]
+
+    # PCB
+    pcb_x = pre.pad("xpre", tracks[2])
+    stack(top, pcb_x, tracks[2], 1, 3)
+    across(top, METAL3, tracks[2], 0.24)
+    label(top, METAL3, "PCB", 0.3, tracks[2])
+
+    # x_up strips joined under the row, and x_down
+    up_y = sense_p.bottom - 0.30
+    for index in (2, 4):
+        sense_p.out(index, up_y)
+    hwire(top, METAL1, sense_p.strip(2), sense_p.strip(4), up_y, 0.20)
+    sense_n.fill(2)
+
+    # supplies
+    rail_ab = up_y - 0.45
+    sense_n.out(1, 0)
+    for chain, index in ((sense_p, 1), (sense_p, 5), (pre, 0), (keep, 1)):
+        chain.out(index, rail_ab)
+    rail(top, rail_ab)
+
+    # row B, latch, P half under the shared VDD rail, with room for the
+    # 0.6 um enable PMOS
+    p_bottom = rail_ab - RAIL - 0.60
+    latch_tracks = [p_bottom - PAD_GAP - i * TRACK for i in range(4)]
+    n_top = latch_tracks[-1] - PAD_GAP
+    latch_p = [Chain(top, devices, sizes, parts, x, p_bottom, "down") for parts, x in zip(LATCH_P, LATCH_X)]
+    latch_n = [Chain(top, devices, sizes, parts, x, n_top, "up") for parts, x in zip(LATCH_N, LATCH_N_X)]
+    op, mp, fp, lep = latch_p
+    on, mn, fn, len_ = latch_n
+    rail_bc = on.bottom - RAIL
+
+    # x: drains of both rows and the four gates it drives
+    x_bars = [bar(op, ("xop",), on, ("xon",), latch_tracks[1]),
+              bar(mp, ("xmp",), mn, ("xmn",), latch_tracks[1])]
+    for chain, index in ((sense_n, 3), (fp, 2), (fn, 2)):
+        chain.via(index)
+    sense_p.via(3, sense_p.top - 0.25)
+    x_track = sense_p.strip(3)
+    vwire(top, METAL2, x_track, fn.middle, sense_n.middle, 0.20)
+    hwire(top, METAL1, x_bars[0], x_track, latch_tracks[1], 0.20)
+    landing(top, x_track, latch_tracks[1])
+
+    # y
+    y_bar = bar(fp, ("xfp1",), fn, ("xfn1",), latch_tracks[2])
+    mp.via(1)
+    mn.via(1)
+    vwire(top, METAL2, mp.strip(1), mp.middle, mn.middle, 0.20)
+    landing(top, mp.strip(1), latch_tracks[2])
+    hwire(top, METAL1, mp.strip(1), y_bar, latch_tracks[2], 0.30)
+
+    # LE, from the input stack down to the latch and its enable inverter
+    le_x = sense_n.pad("xinnc", tracks[1])
+    le_drop = sense_p.strip(1)
+    hwire(top, METAL1, le_drop, le_x, tracks[1], 0.30)
+    landing(top, le_drop, tracks[1])
+    vwire(top, METAL2, le_drop, tracks[1], latch_tracks[0], 0.20)
+    landing(top, le_drop, latch_tracks[0])
+    via2(top, le_drop, latch_tracks[0])
+    fp_le = fp.pad("xfp2", latch_tracks[0])
+    le_bar = bar(lep, ("xlep",), len_, ("xlen",), latch_tracks[0])
+    hwire(top, METAL1, le_drop, le_bar, latch_tracks[0], 0.30)
+    across(top, METAL3, latch_tracks[0], 0.24)
+    label(top, METAL3, "LE", 0.3, latch_tracks[0])
+
+    # leb, from the enable inverter up to the clocked PMOS and the feedback NMOS
+    lep.via(1)
+    len_.via(1)
+    leb_line = lep.strip(1)
+    vwire(top, METAL2, leb_line, len_.middle, tracks[2], 0.20)
+    landing(top, leb_line, tracks[2])
+    hwire(top, METAL1, leb_x[0], leb_line, tracks[2], 0.30)
+    fn_leb = fn.pad("xfn2", latch_tracks[3])
+    landing(top, leb_line, latch_tracks[3])
+    hwire(top, METAL1, fn_leb, leb_line, latch_tracks[3], 0.30)
+
+    # fp and fn
+    fp.fill(1)
+    fn.fill(1)
+
+    # Q
+    q_p = op.via(0)
+    q_n = on.via(0)
+    rect(top, METAL2, min(q_p[0], q_n[0]) - 0.10, on.middle - 0.15, max(q_p[0], q_n[0]) + 0.10, op.middle + 0.15)
+    label(top, METAL2, "Q", q_n[0], (q_n[1] + q_p[1]) / 2)
+
+    # supplies
+    for chain, index in ((op, 1), (mp, 0), (fp, 0), (lep, 0)):
+        chain.out(index, rail_ab)
+    for chain, index in ((on, 1), (mn, 0), (fn, 0), (len_, 0)):
+        chain.out(index, rail_bc)
+    rail(top, rail_bc)
+
+    # sense well over rows A and B, with its ties on the shared VDD rail
+    rect(top, NWELL, 0, p_bottom - 0.31, CELL_W, p_top + 0.31)
+    well_tie(top, 1.00, rail_ab)
+    well_tie(top, 7.95, rail_ab)
+    substrate_tie(top, 7.95, rail_bc)
+    return rail_ab, rail_bc
+
+
+def draw_write(top, devices, sizes, at, rail_bc):
+    # row C, N half under the shared VSS rail
+    n_top = rail_bc - RAIL
+    height = float(sizes["xwbl_e"][1].rstrip("u"))
+    write_n = Chain(top, devices, sizes, WRITE_N, WRITE_X, n_top - height, "down")
+    data_n = Chain(top, devices, sizes, DATA_N, DATA_N_X, write_n.bottom, "down")
+    tracks = [write_n.bottom - PAD_GAP - i * TRACK for i in range(5)]
+    p_top = tracks[-1] - PAD_GAP
+    write_p = Chain(top, devices, sizes, WRITE_P, WRITE_X, p_top, "up")
+    rail_c = write_p.bottom - RAIL
+
+    # WE
+    we = [bar(write_n, ("xwbl_e",), write_p, ("xrst_bl",), tracks[1]),
+          bar(write_n, ("xwblb_e",), write_p, ("xrst_blb",), tracks[1])]
+    hwire(top, METAL1, we[0], we[1], tracks[1], 0.30)
+    we_x = write_p.strip(2)
+    stack(top, we_x, tracks[1], 1, 3)
+    across(top, METAL3, tracks[1], 0.24)
+    label(top, METAL3, "WE", 0.3, tracks[1])
+
+    # D
+    d = [write_n.pad("xwblb_d", tracks[0]), write_p.pad("xdp", tracks[0]), data_n.pad("xdn", tracks[0])]
+    hwire(top, METAL1, min(d), max(d), tracks[0], 0.30)
+    label(top, METAL1, "D", d[1], tracks[0])
+
+    # db
+    db_x = write_n.pad("xwbl_d", tracks[2])
+    data_n.via(0)
+    write_p.via(5)
+    vwire(top, METAL2, write_p.strip(5), write_p.middle, data_n.middle, 0.20)
+    landing(top, write_p.strip(5), tracks[2])
+    hwire(top, METAL1, db_x, write_p.strip(5), tracks[2], 0.30)
+
+    # WBL and WBLB, from the array on Metal4, each on its own track: the
+    # cross-coupled gate, the NMOS and the PMOS drains of its side
+    for net, gate, n_strip, p_strip, y in (("WBL", "xcp_blb", 0, 1, tracks[3]),
+                                          ("WBLB", "xcp_bl", 4, 3, tracks[4])):
+        gate_x = write_p.pad(gate, y)
+        drain_n = write_n.via(n_strip, write_n.bottom + 0.25)
+        drain_p = write_p.via(p_strip)
+        for drain in (drain_n, drain_p):
+            vwire(top, METAL2, drain[0], drain[1], y, 0.20)
+            landing(top, drain[0], y)
+        hwire(top, METAL1, at[net], gate_x, y, 0.30)
+
+    # Both write bitlines pass rows A and B on Metal4, clear of the sense.
+    for net, y in (("WBL", tracks[3]), ("WBLB", tracks[4])):
+        stack(top, at[net], -0.18, 2, 4)
+        vwire(top, METAL4, at[net], y, -0.18, 0.30, end=0.0)
+        stack(top, at[net], y, 1, 4)
+
+    # supplies
+    write_n.out(2, rail_bc)
+    data_n.out(1, rail_bc)
+    for index in (0, 2, 4):
+        write_p.out(index, rail_c)
+    rail(top, rail_c)
+
+    # write driver well, with its own tie
+    rect(top, NWELL, 0, rail_c - 0.42, CELL_W, p_top + 0.31)
+    well_tie(top, 5.50, rail_c)
+    return rail_c
 
 
 # ----------------------------------------------------------------------------
@@ -500,8 +716,8 @@ def build():
     bit_sizes = read_devices(ROOT / "cells/kb_bitcell.spice", "kb_bitcell")
     sense_sizes = read_devices(ROOT / "cells/kb_precharge_sense.spice", "kb_precharge_sense")
     write_sizes = read_devices(ROOT / "cells/kb_write_driver.spice", "kb_write_driver")
-    check_nets(SENSE_ORDER, sense_sizes)
-    check_nets(WRITE_ORDER, write_sizes)
+    check_parts([SENSE_N, SENSE_P, PRECHARGE, KEEPER] + LATCH_P + LATCH_N, sense_sizes)
+    check_parts([WRITE_P, WRITE_N, DATA_N], write_sizes)
 
     bitcell, at = draw_bitcell(layout, devices, bit_sizes)
     top = layout.create_cell("kb_column")
@@ -521,35 +737,16 @@ def build():
     for net in ("WBL", "WBLB", "RBL", "VDD", "VSS"):
         label(top, METAL2, net, at[net], array_top - 0.3)
 
-    # Supplies and write bitlines turn left under the array, so that they
-    # pass the sense row outside its devices.
-    drops = {"VSS": -0.7, "VDD": -1.3, "WBL": -1.9, "WBLB": -2.5}
-    jogs = {"VSS": -0.6, "VDD": -1.2, "WBL": -1.8, "WBLB": -2.4}
-    for net, x in drops.items():
-        y = jogs[net]
-        rect(top, METAL2, at[net] - 0.10, y - 0.145, at[net] + 0.10, 0)
-        via2(top, at[net], y)
-        via2(top, x, y)
-        rect(top, METAL3, x - 0.15, y - 0.15, at[net] + 0.15, y + 0.15)
+    # periphery
+    rail_ab, rail_bc = draw_sense(top, devices, sense_sizes, at)
+    rail_c = draw_write(top, devices, write_sizes, at, rail_bc)
 
-    # sense row
-    sense = Row(top, devices, sense_sizes, -3.0, SENSE_UPPER, SENSE_LOWER)
-    sense.build(SENSE_ORDER)
-    rbl_track = sense.reach("RBL", at["RBL"])
-    rect(top, METAL2, at["RBL"] - 0.10, rbl_track - 0.145, at["RBL"] + 0.10, 0)
-    for net in ("VSS", "VDD"):
-        sense.reach(net, drops[net])
-    for net, layer in (("Q", METAL3), ("PCB", METAL1), ("LE", METAL1)):
-        label(top, layer, net, *sense.left_end(net))
-
-    # write driver row
-    write = Row(top, devices, write_sizes, sense.bottom_y - 0.9, WRITE_UPPER, WRITE_LOWER)
-    write.build(WRITE_ORDER)
-    for net in ("VSS", "VDD", "WBL", "WBLB"):
-        track = write.reach(net, drops[net])
-        rect(top, METAL2, drops[net] - 0.10, track - 0.145, drops[net] + 0.10, jogs[net] + 0.145)
-    for net in ("WE", "D"):
-        label(top, METAL1, net, *write.left_end(net))
+    # supply spines from the array straps to the periphery rails
+    vwire(top, METAL2, VSS_SPINE, -0.10, rail_bc, 0.20, end=0.20)
+    via1(top, VSS_SPINE, rail_bc)
+    vwire(top, METAL2, VDD_SPINE, -0.10, rail_c, 0.20, end=0.20)
+    for y in (rail_ab, rail_c):
+        via1(top, VDD_SPINE, y)
 
     return layout, top
 
@@ -570,7 +767,7 @@ def picture(path):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(str(path), 560, 900)
+    view.save_image(str(path), 340, 1900)
 
 
 # ----------------------------------------------------------------------------
