@@ -9,9 +9,21 @@ VVP     := build/rtl/kb_bench_top.vvp
 RTL     := rtl/kb_cal_fsm.sv
 BENCHTOP:= tb/kb_bench_top.sv
 
-.PHONY: all rtl layout layout-png netlists netlists-check test macro-tt drift-mc pulse-skew logic signoff clean
+.PHONY: all deps rtl layout layout-png netlists netlists-check test macro-tt macro-reordered drift-mc pulse-skew logic speed signoff clean
 
-all: rtl netlists-check layout
+all: deps rtl netlists-check layout
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# A fresh machine has neither pytest nor cocotb, and PYTHON_EXE may lack the
+# klayout module, so each is installed from PyPI where it is missing.
+
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, cocotb' 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest cocotb
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || \
+	    $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -42,8 +54,21 @@ netlists-check:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The macro run takes about half an hour of one core. Its checker prints a
+# progress line every ten cycles, and the last one is shown every 30 s.
 macro-tt: all
-	signoff sim $(CONFIG) macro --corner tt
+	@echo "macro bench at tt, 1.2 V, 27 C: power-up, calibration, march and sweep, at most 140 cycles,"
+	@echo "about 30 CPU-minutes on one core; logs in build/macro-tt"
+	@signoff sim $(CONFIG) macro --corner tt --out build/macro-tt > build/macro-tt.log 2>&1 & run=$$!; \
+	    shown=; while kill -0 $$run 2>/dev/null; do sleep 30; \
+	        last=$$(grep -h '^progress' build/macro-tt/spec/macro/*/run.log 2>/dev/null | tail -n 1); \
+	        [ -n "$$last" ] && [ "$$last" != "$$shown" ] && echo "$$(date +%H:%M) $$last" && shown=$$last; \
+	    done; wait $$run; status=$$?; cat build/macro-tt.log; exit $$status
+
+# every macro condition again with the march words in another order, too
+# long for CI
+macro-reordered: all
+	signoff sim $(CONFIG) macro --at word_order=10 --out build/macro_reordered
 
 # mismatch on top of drift, too long for CI
 drift-mc: all
@@ -56,6 +81,10 @@ pulse-skew:
 # cocotb cases of the calibration logic on the macro model
 logic:
 	$(PYTHON) benches/logic_tests.py
+
+# time of one device evaluation on this machine
+speed:
+	$(PYTHON) tools/psp_speed.py
 
 signoff: all
 	signoff run $(CONFIG)

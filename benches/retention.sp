@@ -66,6 +66,15 @@ xwire_q     q    0 cparasitic c=10f
 .ic v(xcol.xcell14.q)=0      v(xcol.xcell14.qb)={vdd}
 .ic v(xcol.xcell15.q)={vdd}  v(xcol.xcell15.qb)=0
 
+* ----------------------------------------------------------------------------
+* Convergence aids
+* ----------------------------------------------------------------------------
+* A cell that flips or collapses stopped a few samples on a vanishing
+* timestep at node rwl. A 1 Tohm shunt on every node and a 10 ps first step
+* (the print step of tran) let those runs finish. The shunt drains at most
+* 1.3 pA from a high node, which only makes holding harder.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdd)
@@ -85,7 +94,7 @@ save v(xcol.xcell12.q) v(xcol.xcell12.qb)
 save v(xcol.xcell13.q) v(xcol.xcell13.qb)
 save v(xcol.xcell14.q) v(xcol.xcell14.qb)
 save v(xcol.xcell15.q) v(xcol.xcell15.qb)
-tran 1n 3120n 0 10n
+tran 10p 3120n 0 10n
 
 * q - qb of every cell
 let diff0  = v(xcol.xcell0.q) - v(xcol.xcell0.qb)
@@ -131,6 +140,7 @@ let hold_margin_mv = 1000 * margin
 print lost_bits
 print hold_margin_mv
 rusage all
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

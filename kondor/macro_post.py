@@ -7,8 +7,10 @@ Access time is CLK at 50% to the last crossing of Q15 at 50% on every march
 read that moves Q15, and the slowest one is reported with its stage delays. Energy is taken from
 the macro's own supply over each march cycle and averaged over reads and
 writes separately before the two are averaged. Leakage is the mean supply
-current over the last 50 ns of the idle tail, shared over 256 bits. The
-write word lines are judged in every read cycle from its rising edge to the
+current over the last 50 ns of the idle tail, shared over 256 bits, and
+its drift is the mean 100 ns earlier against it, so an unsettled tail shows.
+The cost is ngspice's CPU time, which the deck prints, over its Newton
+iterations and MOS. The write word lines are judged in every read cycle from its rising edge to the
 next, by their highest level over the sixteen rows.
 """
 
@@ -24,6 +26,7 @@ from kondor import rule, waves
 BITS = 256
 ROWS = 16
 TAIL = 50e-9
+DRIFT_SPAN = 100e-9
 
 
 class BenchError(Exception):
@@ -106,12 +109,52 @@ def write_lines_in_reads(trace, vdd, edges, wen, cen):
     return highest / vdd * 100
 
 
-def leakage(trace):
+def leakage(trace, before=0.0):
+    """Mean supply current over TAIL, ending before seconds ahead of the run's end."""
     t, current = trace["time"], -trace["i(vmacro)"]
-    window = t >= t[-1] - TAIL
+    stop = t[-1] - before
+    window = (t >= stop - TAIL) & (t <= stop)
     if window.sum() < 2:
         raise BenchError("the idle tail holds too few points")
     return np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+
+
+def leakage_drift(trace):
+    """How far the standby current still falls, in percent: the 50 ns window
+    that ends 100 ns before the run's end against the last 50 ns."""
+    settled = leakage(trace)
+    if settled <= 0:
+        raise BenchError(f"the standby current of the tail is {settled:.3g} A")
+    return (leakage(trace, DRIFT_SPAN) / settled - 1) * 100
+
+
+def mos_count(text):
+    """MOS in the deck's top level, through every level of subcircuit."""
+    bodies, top, current = {}, [], None
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        tokens = line.split()
+        if not tokens or tokens[0][0] == "*":
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            # ngspice keeps the first of two definitions
+            current = [] if tokens[1].lower() in bodies else bodies.setdefault(tokens[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword[0] == "x":
+            (top if current is None else current).append([token.lower() for token in tokens if "=" not in token][-1])
+
+    def count(model, seen=()):
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return 1
+        if model not in bodies or model in seen:
+            return 0
+        return sum(count(child, seen + (model,)) for child in bodies[model])
+
+    total = sum(count(model) for model in top)
+    if not total:
+        raise BenchError("the deck holds no sg13_lv MOS")
+    return total
 
 
 def main():
@@ -144,11 +187,18 @@ def main():
     print(f"e_write_pj = {write_energy * 1e12:.4f}")
     print(f"e_access_pj = {(read_energy + write_energy) / 2 * 1e12:.4f}")
     print(f"leak_na_per_bit = {leakage(trace) / BITS * 1e9:.4f}")
+    print(f"leak_drift_pct = {leakage_drift(trace):.2f}")
 
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not cpu:
-        raise BenchError("the run printed no analysis time")
+    # cost: ngspice's own CPU time, and the time of one device evaluation
+    cpu = re.findall(r"(?m)^cpu_s = (\S+)\s*$", log)
+    iterations = re.findall(r"(?m)^Total iterations = (\d+)", log)
+    if not cpu or not iterations:
+        raise BenchError("the run printed no cpu_s or no iteration count")
+    devices = mos_count((folder / "run.sp").read_text() + "\n" + (folder / "cells.spice").read_text())
     print(f"cpu_s = {float(cpu[-1]):.1f}")
+    print(f"iterations = {int(iterations[-1])}")
+    print(f"mos = {devices}")
+    print(f"us_per_evaluation = {float(cpu[-1]) / (int(iterations[-1]) * devices) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

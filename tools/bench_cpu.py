@@ -1,50 +1,77 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bench_cpu.py    ngspice CPU time of each bench in a sign-off run
+# bench_cpu.py    true CPU time of each bench in a sign-off run
 # ============================================================================
-"""Sums ngspice's analysis time over every log of each bench in a run folder.
+"""Sums the cpu_s figure that every ngspice run of a bench or a fault prints.
 
-The time is ngspice's own count of CPU seconds, printed by `rusage all` at
-the end of each deck. A bench that runs no ngspice deck (the flow and the
-reset test) is listed with no time.
+Each bench prints cpu_s as the user plus system time of its own ngspice
+processes: the decks through tools/ngspice_cpu.sh, the command benches from
+getrusage of their children. A run folder that holds a deck but printed no
+cpu_s is counted as missing, and the tool then exits with status 1, because
+its sum would be short.
 
-    python3 tools/bench_cpu.py [build/signoff/kondor_buffer]
+    python3 tools/bench_cpu.py [build/signoff/kondor_buffer] [--scale US]
+
+--scale gives this machine's time of one PSP evaluation (tools/psp_speed.py),
+and adds a column scaled to 5.4 us an evaluation.
 """
 
+import argparse
 import pathlib
 import re
 import sys
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+CPU = re.compile(r"(?m)^cpu_s = (\d+(?:\.\d*)?)\s*$")
+REFERENCE_US = 5.4
 
 
-def bench_time(folder):
-    runs = [run for run in folder.iterdir() if run.is_dir()]
-    seconds, decks = 0.0, 0
-    for log in folder.rglob("*.log"):
-        found = ANALYSIS.findall(log.read_text(errors="replace"))
-        seconds += sum(float(value) for value in found)
-        decks += len(found)
-    return len(runs), decks, seconds
+def run_cpu(folder):
+    """CPU seconds of one run folder, None where it ran no ngspice deck, or 'missing'."""
+    decks = list(folder.glob("*.sp"))
+    logs = [log for log in (folder / "command.log", folder / "run.log") if log.exists()]
+    found = [float(value) for log in logs for value in CPU.findall(log.read_text(errors="replace"))]
+    if found:
+        return found[-1]
+    return "missing" if decks else None
+
+
+def summary(name, runs):
+    values = [run_cpu(run) for run in runs]
+    return name, len(runs), [value for value in values if isinstance(value, float)], values.count("missing")
+
+
+def bench_rows(top):
+    """Each bench of the rows, then each planted fault, whose runs lie deeper in its own folder."""
+    for bench in sorted(path for path in (top / "spec").iterdir() if path.is_dir()):
+        yield summary(bench.name, [run for run in sorted(bench.iterdir()) if run.is_dir()])
+    faults = top / "faults"
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else ():
+        runs = [folder for folder in sorted(fault.rglob("*")) if folder.is_dir() and run_cpu(folder) is not None]
+        yield summary(f"fault {fault.name}", runs)
 
 
 def main():
-    top = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kondor_buffer")
-    spec = top / "spec"
-    if not spec.is_dir():
-        sys.exit(f"bench_cpu: no run folder at {spec}")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default="build/signoff/kondor_buffer")
+    parser.add_argument("--scale", type=float, help="this machine's us a PSP evaluation")
+    arguments = parser.parse_args()
+    top = pathlib.Path(arguments.folder)
+    if not (top / "spec").is_dir():
+        sys.exit(f"bench_cpu: no run folder at {top / 'spec'}")
 
-    print("| Bench | Runs | ngspice analyses | CPU-minutes |")
-    print("|---|---|---|---|")
-    total = 0.0
-    for folder in sorted(spec.iterdir()):
-        if not folder.is_dir():
-            continue
-        runs, decks, seconds = bench_time(folder)
-        total += seconds
-        minutes = f"{seconds / 60:.2f}" if decks else "no ngspice run"
-        print(f"| {folder.name} | {runs} | {decks} | {minutes} |")
-    print(f"| all | | | {total / 60:.2f} |")
+    scale = REFERENCE_US / arguments.scale if arguments.scale else None
+    print("| Bench | Runs | Runs with cpu_s | CPU-minutes |" + (f" At {REFERENCE_US} us an evaluation |" if scale else ""))
+    print("|---|---|---|---|" + ("---|" if scale else ""))
+    total, missing = 0.0, 0
+    for name, runs, seconds, lost in bench_rows(top):
+        minutes = sum(seconds) / 60
+        total += minutes
+        missing += lost
+        shown = f"{minutes:.1f}" if seconds else "no ngspice run" if not lost else "none"
+        print(f"| {name} | {runs} | {len(seconds)} | {shown} |" + (f" {minutes * scale:.1f} |" if scale else ""))
+    print(f"| all | | | {total:.1f} |" + (f" {total * scale:.1f} |" if scale else ""))
+    if missing:
+        sys.exit(f"bench_cpu: {missing} runs hold a deck but printed no cpu_s")
 
 
 if __name__ == "__main__":
