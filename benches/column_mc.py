@@ -9,6 +9,11 @@ $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. The code search uses the
 header with its mismatch sections exchanged for the nominal ones, in one
 ngspice process that steps the code and stops at the first pass, and keeps
 the state machine's rule (first pass plus one guard step).
+
+cpu_s is true CPU time: the user plus system time of the two ngspice
+processes, from getrusage of the finished children, and of the bench's own
+Python. trip_fallback is 1 where the trip sweep's first point needed more
+than dynamic gmin stepping.
 """
 
 import os
@@ -40,7 +45,7 @@ def main():
     print(f"first_pass = {first}")
     print(f"code_flagged = {int(flagged)}")
     for name in ("failures", "q_errors", "read_disturbs", "read_margin_mv", "write_level_pct", "trip_v", "switch_v",
-                 "le_slack_ps", "latch_hold_ps", "t_access_ns"):
+                 "le_slack_ps", "latch_hold_ps", "t_access_ns", "trip_fallback"):
         print(f"{name} = {figures[name]:.4g}")
     print(f"cpu_s = {search_cpu + figures['cpu_s'] + time.process_time() - started:.2f}")
 

@@ -10,8 +10,10 @@ blocks that the bench leaves out, and the wire of kb_macro. Row 15 is
 written and read as calibration does it: write 0, read, write 1, read.
 """
 
+import functools
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -48,11 +50,15 @@ SENSE = "xcol.xsense"
 # ----------------------------------------------------------------------------
 # ngspice has one maximum step for the whole run, so the read of 0 gets a
 # train of source breakpoints instead. After each breakpoint ngspice restarts
-# at a tenth of the spacing and at most doubles the step, so a 36 ps spacing
-# keeps every step in the window at 19 ps or less. The window ends where the
-# slowest ladder (code 0 at 1.6 ns, steps of 30%) would close LE.
+# at a tenth of the spacing and at most doubles the step, so a 72 ps spacing
+# keeps every step in the window at 38 ps or less. A 36 ps train put nearly
+# half of the sample's timepoints in the window. At ss, 0.9 V, -20 C the 72 ps
+# train takes 16% fewer transient iterations and moves the read margin by
+# 0.2 mV at most, the LE slack by 1.7 ps and the access by 2.3 to 4.6 ps,
+# later (54 ps: 1.3 to 2.2 ps, 10% fewer). The window ends where the slowest
+# ladder (code 0 at 1.6 ns, steps of 30%) would close LE.
 
-BREAK_SPACING = 36e-12
+BREAK_SPACING = 72e-12
 WINDOW_START  = 0.5e-9
 WINDOW_BASE   = 2.5e-9
 WINDOW_CODE0  = 1.6e-9
@@ -163,11 +169,29 @@ echo first_pass = $&found
 rusage all
 .endc"""
 
+# The trip sweep runs on KLU with a gmin factor of 3, the transient before it
+# on ngspice's default sparse solver and factor. The first point of a DC
+# sweep tries a plain Newton solve before the operating point's gmin
+# stepping, even under noopiter. After that failed solve, gmin stepping on
+# the sparse solver failed too in 5 of 12 samples at ss, -20 C (an op alone
+# converged), and the start fell back to source stepping: 1700 to 3900
+# iterations in place of about 500. On KLU 1 of 100 samples at ss, -20 C
+# still fell back, and none with the finer gmin steps, which took 450
+# iterations on average. drift_mc's sample at sf, 0.9 V, -20 C fell back in
+# 49 of 100 seeds on the sparse solver, and found no point at all in 2 (59
+# and 72), and in none of them with these.
+# Options set in the control block apply from the next analysis on, so the
+# transient keeps its numbers. The trip point is the sense inverter's alone,
+# so it does not depend on the state that the rest of the column settles in.
+
+TRIP_OPTIONS = "klu gminfactor=3"
+
 SAMPLE = """.control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} v(rbl) v({sense}.so) v({sense}.x) v(latch_en) v(pcb) v(rwl) v(wwl) v(q) v({cell}.q) v({cell}.qb) v(clk)
+option {trip_options}
 alter rprobe = 1
 dc vforce {low} {high} 5m
 wrdata {trip} v(rbl) v({sense}.so)
@@ -234,6 +258,10 @@ def gate_load(node, devices, count, vdd="vdd", vss="0"):
     return lines
 
 
+# A bench builds its search and sample decks from the same cells, so the
+# loads, the control slice and the start state are worked out once.
+
+@functools.cache
 def loads(rows=14, columns=15, word_lines=True):
     """Gates of the row drivers and columns that a deck leaves out, and kb_macro's wire, on every shared line.
 
@@ -261,6 +289,7 @@ def loads(rows=14, columns=15, word_lines=True):
     return "\n".join(lines)
 
 
+@functools.cache
 def control_slice():
     """kb_control cut down to its clock buffers, gating, access decode and the CEN and WEN flops.
 
@@ -324,6 +353,7 @@ def window_points(code):
     return " ".join(points)
 
 
+@functools.cache
 def start_state(vdd):
     """Cell 15 at 1, the other cells at 0, and the output latch holding a 1 that the first read must overturn.
 
@@ -360,23 +390,104 @@ def deck_values(netlist, vdd, code):
 # Runs
 # ----------------------------------------------------------------------------
 
+class Log(str):
+    """An ngspice log, carrying the CPU seconds (user plus system) of the ngspice process that wrote it."""
+
+    def __new__(cls, text, cpu_s):
+        log = super().__new__(cls, text)
+        log.cpu_s = cpu_s
+        return log
+
+
+def child_cpu(before, after):
+    """User plus system seconds between two getrusage(RUSAGE_CHILDREN) readings.
+
+    RUSAGE_CHILDREN counts the children that have finished and been waited
+    for, so the difference around one subprocess.run is that process alone,
+    as long as the bench starts no other process meanwhile.
+    """
+    spent = 0.0
+    for field in ("ru_utime", "ru_stime"):
+        try:
+            start, stop = float(getattr(before, field)), float(getattr(after, field))
+        except (AttributeError, TypeError, ValueError):
+            raise BenchError(f"unreadable CPU reading ({field})") from None
+        if not (np.isfinite(start) and np.isfinite(stop)) or start < 0 or stop < start:
+            raise BenchError(f"CPU readings that do not increase ({field} from {start} to {stop})")
+        spent += stop - start
+    return spent
+
+
+def run_child(command, folder):
+    """Run one command in folder: (stdout then stderr, return code, its CPU seconds)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return done.stdout + done.stderr, done.returncode, child_cpu(before, after)
+
+
 def run_ngspice(deck, folder, name):
-    """Run one deck in folder; any ngspice error ends the bench."""
+    """Run one deck in folder; any ngspice error ends the bench.
+
+    Returns the log as a string whose cpu_s is the CPU time of that ngspice
+    process, which cpu_seconds reads.
+    """
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    log, returncode, cpu = run_child(["ngspice", "-b", str(path)], folder)
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+    if returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return log
+    return Log(log, cpu)
 
 
 def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not found:
-        raise BenchError("ngspice printed no analysis time")
-    return sum(float(value) for value in found)
+    """CPU seconds (user plus system) of the ngspice process that wrote a log from run_ngspice.
+
+    ngspice's own "Total analysis time" is elapsed time, and leaves out the
+    reading of the netlist, so it is not read.
+    """
+    cpu = getattr(log, "cpu_s", None)
+    if cpu is None:
+        raise BenchError("the log carries no CPU reading; only run_ngspice's logs do")
+    return cpu
+
+
+# ----------------------------------------------------------------------------
+# Start of the trip sweep
+# ----------------------------------------------------------------------------
+# With noopiter every operating point starts with dynamic gmin stepping, and
+# ngspice notes each step on stderr in order. The sample deck solves two: the
+# transient's, then the trip sweep's first point, unless that point's plain
+# Newton solve converged and needed none. A start that went on to true gmin
+# or source stepping fell back.
+
+OP_NOTE = re.compile(r"(?m)^(?:Note|Warning): (.*(?:stepping|Transient op).*?)\s*$")
+
+
+def operating_points(log):
+    """The stepping notes of each operating point in a log, one list an operating point."""
+    points = []
+    for note in OP_NOTE.findall(log):
+        if note == "Starting dynamic gmin stepping":
+            points.append([])
+        elif not points:
+            raise BenchError(f"operating-point note before any start: {note}")
+        points[-1].append(note)
+    for notes in points:
+        if not re.search(r"(?i)(completed|finished successfully)$", notes[-1]):
+            raise BenchError(f"an operating point ends without a solution: {'; '.join(notes)}")
+    return points
+
+
+def trip_start(log):
+    """How the trip sweep's first point was solved: "newton", "gmin" or "fallback"."""
+    points = operating_points(log)
+    if len(points) == 1:
+        return "newton"
+    if len(points) != 2:
+        raise BenchError(f"the sample solved {len(points)} operating points where it holds two")
+    return "gmin" if points[1] == ["Starting dynamic gmin stepping", "Dynamic gmin stepping completed"] else "fallback"
 
 
 def latch_hold(t, le, pcb, vdd, le_falls, stop):
@@ -435,7 +546,7 @@ def judge_sample(folder, header, netlist, vdd, code, name="sample"):
     """
     deck = DECK.format(label=name, header=header,
                        control=SAMPLE.format(waves=f"{name}_waves.txt", trip=f"{name}_trip.txt", sense=SENSE, cell=CELL,
-                                             low=f"{0.40 * vdd:.4f}", high=f"{0.70 * vdd:.4f}"),
+                                             trip_options=TRIP_OPTIONS, low=f"{0.40 * vdd:.4f}", high=f"{0.70 * vdd:.4f}"),
                        **deck_values(netlist, vdd, code))
     log = run_ngspice(deck, folder, name)
     trace = waves.read(folder / f"{name}_waves.txt")
@@ -483,6 +594,7 @@ def judge_sample(folder, header, netlist, vdd, code, name="sample"):
         "le_slack_ps": min(slacks) * 1e12,
         "latch_hold_ps": latch_hold(t, le, pcb, vdd, reads[0].t_le_fall, EDGES[2]) * 1e12,
         "t_access_ns": access * 1e9,
+        "trip_fallback": int(trip_start(log) == "fallback"),
         "cpu_s": cpu_seconds(log),
     }
 
