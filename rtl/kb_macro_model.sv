@@ -6,14 +6,14 @@
 
 module kb_macro_model #(
     // Every time is in ns at one corner. The model bench measures each one
-    // and passes it in at elaboration. The defaults are its figures at ss,
-    // 0.9 V, -20 C.
+    // on its blocks alone and passes it in at elaboration. The defaults are
+    // an earlier fit at ss, 0.9 V, -20 C.
 
-    // kb_control: CLK to CLKG, read path run
+    // kb_control: CLK to CLKG, pulse-ladder deck
     parameter real T_CLKG    = 0.70,
-    // kb_wl_pulse: CLKG to PULSE, read path run
+    // kb_wl_pulse: CLKG to PULSE, pulse-ladder deck
     parameter real T_START   = 1.14,
-    // kb_wl_pulse: PULSE width of each code, ladder run
+    // kb_wl_pulse: PULSE width of each code, pulse-ladder deck
     parameter real W0        = 1.34,
     parameter real W1        = 1.70,
     parameter real W2        = 2.14,
@@ -22,7 +22,7 @@ module kb_macro_model #(
     parameter real W5        = 4.43,
     parameter real W6        = 5.69,
     parameter real W7        = 7.37,
-    // kb_wl_pulse: PULSE rise to LE fall at each code, ladder run
+    // kb_wl_pulse: PULSE rise to LE fall at each code, pulse-ladder deck
     parameter real LE0       = 1.17,
     parameter real LE1       = 1.53,
     parameter real LE2       = 1.94,
@@ -31,13 +31,14 @@ module kb_macro_model #(
     parameter real LE5       = 4.08,
     parameter real LE6       = 5.27,
     parameter real LE7       = 6.83,
-    // kb_row_driver and kb_column: PULSE to RBL at the sense trip in a read of 0, read path run
+    // kb_row_driver and kb_column: PULSE to RBL at the sense trip in a read
+    // of 0, the row run's PULSE to RWL plus the column run's RWL to the trip
     parameter real T_BITLINE = 1.02,
-    // kb_precharge_sense: RBL at the trip to the latch node at half VDD, read path run
+    // kb_precharge_sense: RBL at the trip to the latch node at half VDD, column run
     parameter real T_SENSE   = 0.39,
-    // kb_precharge_sense: latch node to Q at half VDD into the Q load, read path run
+    // kb_precharge_sense: latch node to Q at half VDD into the Q load, column run
     parameter real T_Q       = 0.42,
-    // read path run: PULSE width at which the write word line falls as the cell flips
+    // row and column runs: PULSE width at which the write word line falls as the cell flips
     parameter real W_WRITE   = 0.43,
     // kb_control flop: setup and hold of every input to the rising CLK, flop probe run
     parameter real T_SETUP   = -0.07,
