@@ -44,6 +44,12 @@ vreset   rst_src   0  pwl(0 0 {trel} 0 {trel+100p} {vdd})
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 .model logic_top  d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/kb_bench_top.vvp"])
 
+* The checker reads its march order from word_order.txt, which the control
+* block writes. 0 is the usual order, and --at word_order=N repeats the run
+* under a changed stimulus.
+.param word_order = 0
+.csparam march_order = {word_order}
+
 aread  [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rst_src clk]
 +      [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 drst dclk] to_logic
 alogic [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 drst dclk]
@@ -150,16 +156,18 @@ xwire_q15 q15 0 cparasitic c=10f
 * The supply ramps over 200 ns, because faster ramps stopped the cold
 * corners during power-up.
 
-.options reltol=1e-3 xtrtol=7 rshunt=1e12 klu
+.options reltol=1e-3 xtrtol=7 rshunt=1e12 klu method=trap
 .tran 1n {tend} 0 0.25n uic
 
 .control
+echo $&march_order > word_order.txt
 save v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro_waves.txt v(clk) v(wen_m) v(cen_m) v(q15) v(march) v(done) i(vmacro) v(vddm) v(xmacro.clkg) v(xmacro.pulse) v(xmacro.rwl15) v(xmacro.rbl15) v(xmacro.le) v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 rusage all
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end

@@ -98,6 +98,25 @@ module kb_bench_top #(
     // drives D with the inverse of the word it expects, so a write word line
     // that opens in a read overwrites the word.
 
+    // The deck may write word_order.txt into the run folder. A number N there
+    // makes the march visit the words in the order of the address XOR N, so
+    // a run can be repeated under a changed stimulus with the same checks.
+    logic [3:0] word_order;
+
+    initial begin
+        integer file, order;
+        word_order = 4'd0;
+        file = $fopen("word_order.txt", "r");
+        if (file != 0) begin
+            if ($fscanf(file, "%d", order) != 1 || $isunknown(order) || order < 0 || order > 15)
+                $fatal(1, "word_order.txt holds no word order from 0 to 15");
+            word_order = 4'(order);
+            $fclose(file);
+        end
+        $display("");
+        $display("word_order = %0d", word_order);
+    end
+
     function automatic logic [15:0] checkerboard(input logic [3:0] word);
         return word[0] ? 16'h5555 : 16'hAAAA;
     endfunction
@@ -125,16 +144,16 @@ module kb_bench_top #(
         march_read = 1'b0;
         pass_step  = '0;
         if (step < 7'd16) begin
-            march_word = step[3:0];
+            march_word = step[3:0] ^ word_order;
             march_data = checkerboard(march_word);
         end else if (step < 7'd48) begin
             pass_step  = step - 7'd16;
-            march_word = pass_step[4:1];
+            march_word = pass_step[4:1] ^ word_order;
             march_read = !pass_step[0];
             march_data = march_read ? checkerboard(march_word) : ~checkerboard(march_word);
         end else begin
             pass_step  = step - 7'd48;
-            march_word = 4'd15 - pass_step[3:0];
+            march_word = (4'd15 - pass_step[3:0]) ^ word_order;
             march_read = 1'b1;
             march_data = ~checkerboard(march_word);
         end
@@ -223,6 +242,14 @@ module kb_bench_top #(
     // Check and report
     // ------------------------------------------------------------------------
 
+    function automatic string phase_name(input bench_t phase);
+        case (phase)
+            BENCH_CAL:   return "calibration";
+            BENCH_MARCH: return "march";
+            default:     return "sweep";
+        endcase
+    endfunction
+
     logic [7:0]  edges;
     logic [9:0]  misses;
     logic [5:0]  reads;
@@ -248,6 +275,10 @@ module kb_bench_top #(
         end else if (!done) begin
             if (edges != 8'hFF)
                 edges <= edges + 8'd1;
+
+            // progress for whoever follows the log
+            if (edges % 8'd10 == 8'd0)
+                $display("progress: cycle %0d of at most %0d, %s", edges, CYCLE_CAP, phase_name(state));
 
             if (pipe2_read) begin
                 misses <= misses + 10'(bit_misses(u_q, pipe2_want));

@@ -70,6 +70,16 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Node named `le`.** A top-level node named `le` breaks expressions in the control language, where it is the less-or-equal operator. The column bench names it `latch_en`.
 
+**CPU time read from the wall clock.** ngspice 45 prints "Total analysis time" as elapsed time, so two copies of one deck sharing a core each printed 142 s with 53 s of user time, and every CPU figure taken with more runs than cores read about 1.5 times too high. Every bench now prints `cpu_s` as the user plus system time of its own ngspice processes. The decks call `tools/ngspice_cpu.sh`, which reads the ngspice process's record in /proc, and the command benches take getrusage of their finished children. An awk line typed into a deck's control block printed nothing, because ngspice expands `$` and strips quotes in control lines, so the script holds the awk program.
+
+**Eight runs on eight cores do the work of about five.** The fixed ring oscillator of `tools/psp_speed.py` took 4.60 us a device evaluation with the machine otherwise idle, and 7.40 us with about ten runs on the eight cores (2026-12-26). The cores of this machine slow each other down when all are busy, so a sign-off run's wall time follows its CPU time at about five runs' speed, whatever the number of jobs.
+
+**Pulse ladder over its CPU budget.** The ladder deck took 123 to 228 CPU s a condition with the whole of kb_control and a 40 ps maximum step. The 20 address and data flops, which hold D at 0 through the run, are now one copy of the flop with each kit device at m = 20, typed out with the rest of the control slice by `kondor/model_fit.py` from `cells/kb_control.spice` (a test fails when the two differ), and the maximum step is 200 ps. The deck then takes 34 to 55 CPU s, and every ladder row is still met. The figures moved by at most 0.13% for the widths, 0.125 percentage points for the steps and 1.0% for `wl_to_pcb_ps`, which has 440 ps of margin. The steps move by similar amounts between 38 and 40 ps on the old deck, so they carry that much numerical noise at any step. Tried and dropped: the idle flops as clock-gated devices tied to the rails, which lost their clock feedthrough and moved `re_to_pulse_ps` by 0.8%, a 100 ps and a 500 ps step, and trtol = 1. At 40 ps the slice alone took 49 to 79 CPU s.
+
+**A model that agreed with itself.** The first model bench took its stage delays and its transistor reference from the same column-bench waveforms, so its error of 0.01 to 0.07% tested nothing. The model's parameters now come from each block run alone: the pulse ladder deck for the clock, start and pulse delays and every code's width, kb_row_driver from a PULSE edge for the word line, and kb_column alone from replayed word-line, PCB and LE edges for the bitline and latch. The reference is the column bench's chained read at the model's code. The error is now 0.69 to 1.64% at the five corners (`signoff sim` of the model bench, 2026-12-26), with the model slow at every corner. A separate row-driver parameter broke 10 of the 15 cocotb cases, whose read-pass rule is written as T_BITLINE + T_SENSE, so the row delay is folded into T_BITLINE and both parts are printed.
+
+**A flipped cell stopped the retention deck.** With a cell that lost its data, a few retention samples stopped on a vanishing timestep at node rwl, which signoff takes as a run with no value. A 1 Tohm shunt on every node and a 10 ps first step let every such run finish. The shunt draws at most 1.3 pA from a high node, so it makes holding harder, and the figures of the unchanged cell did not move.
+
 ## 3 Calibration logic and checker
 
 **A wasted cycle.** The first checker took a state step on the edge that saw BUSY low and only wrote on the next edge. It now writes on that same edge.
@@ -83,3 +93,9 @@ Each note records a failure met while designing the macro, with its cause and th
 **A write word line that opens in a read went unseen.** Every bench drove D with the word being read, so a write word line opening in a read would rewrite the same data and pass. The state machine, the macro bench's checker and the column bench now drive D with the inverse of the expected word in every read. In the Icarus self-check, a behavioural macro whose write wins over a read in the same cycle makes calibration fail at code 7 and gives bit errors in the march.
 
 **A missing saturation that passed.** A state machine without saturation at code 7 passed every functional check, because the wrapped verification re-tests code 0, which fails. The self-check now compares each map's exact calibration length.
+
+## 4 Planted faults
+
+**Pulse-width slips that no short row caught.** The first code-0 slips tried in kb_wl_pulse moved the code 0 pulse at 0.9 V, ss, -20 C to 1.015 ns (its starving device at L = 0.13 um), 1.583 ns (at code 1's width) and 1.427 ns (its switch at L = 1 um), all within the 1.0 to 1.6 ns of the two code-0 rows. Only the step rows caught them, and those run at all ten ladder conditions, too costly for a fault. A slipped decimal point on the same device (0.76 um for 7.60 um) gives 3.81 ns and is the planted fault.
+
+**Bitcell slips that kept their data.** In the retention bench a pull-up or pull-down gate on its own node, both pull-ups at L = 1.8 um, and a write access gate on WBL all kept every bit. A swapped gate and drain, or one pull-up of the thick-oxide kind, lost data at full supply as well. Both pull-ups of the thick-oxide kind lost data at 0.55 V alone, but 21 of 200 runs stopped on a vanishing timestep, which signoff would take as no value. The planted fault writes the source of the q pull-up as VSS, which loses every stored one on q at both corners of the retention row.
