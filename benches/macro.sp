@@ -156,7 +156,7 @@ xwire_q15 q15 0 cparasitic c=10f
 * The supply ramps over 200 ns, because faster ramps stopped the cold
 * corners during power-up.
 
-.options reltol=1e-3 xtrtol=7 rshunt=1e12 klu method=trap
+.options reltol=1e-3 xtrtol=7 rshunt=1e12 klu
 .tran 1n {tend} 0 0.25n uic
 
 .control

@@ -299,3 +299,103 @@ in the table below with the fix that this tree carries.
        separate (240.5 and 202.7 ps at ff, 85 C, 1.32 V).
      - pulse_ladder rows at every corner and supply end. Fixed.
 
+
+6 Review of the second landing
+==============================
+
+The second landed tree was read and run once more, with the whole macro at
+tt, 1.2 V, the drawn column's extraction, and the column, drift and ladder
+benches at the corners. Its findings are given in the table below. Only R16
+is taken in this tree, and the others are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R12
+     - The far-cell read at 0.9 V, ss, -20 C takes 1.795 ns on the
+       extraction of the first drawing against 1.020 ns on the schematic,
+       because RBL and the latch node climb to a routing channel below the
+       array. With the drawn loads the column bench finds code 4 and 4.58 ns.
+     - serious
+     - Redraw the sense at the cell pitch with RBL on short Metal2, and put
+       the extraction into every bench.
+     - Open. The column is redrawn with its periphery inside the cell pitch
+       (read_far_cell 1.337 ns extracted), but the benches of the macro's
+       configuration still simulate the schematic.
+   * - R13
+     - Every word line carries 6 fF where the drawn pitch gives about 30 fF
+       of RWL and 34 fF of WWL wire a row, with 14 fF of coupling between
+       them.
+     - serious
+     - The drawn word-line loads and coupling in kb_macro, the column bench
+       and the dummy word line.
+     - Open.
+   * - R14
+     - With the drawn loads, a code found cold on the low rail loses its
+       guard step hot on the high rail at fs and ff.
+     - serious
+     - A pulse that tracks the read path over supply and temperature, and
+       drift and mismatch on drift in both directions at every process.
+     - Open.
+   * - R15
+     - At ff, 1.32 V, 85 C the latch closes about 94 ps after its node
+       settles, and no row looks there.
+     - serious
+     - le_slack and read_margin_3sigma also at ff_hot, 1.32 V, with the
+       slack taken at x's 90% point.
+     - Open.
+   * - R16
+     - CI did not fit its time on an eight-core machine, and the CPU figures
+       of the project were elapsed time.
+     - serious
+     - Every bench prints the CPU time of its own ngspice processes. The
+       macro bench integrates with the trapezoidal rule. The column bench
+       places its breakpoints 72 ps apart and starts its trip sweep on KLU
+       with gmin stepping. The pulse ladder runs on a typed-out control
+       slice at a 200 ps step, the model bench fits its parameters from
+       short block runs, and the faults are aimed at rows with few runs.
+     - README, section 6, from the clean-clone CI run. Partly met: the
+       budgets that are still missed are listed.
+   * - R17
+     - read_margin_3sigma measures x's switching level, not the read's slack.
+     - minor
+     - Judge the read margin against x's own switching level as well.
+     - Open.
+   * - R18
+     - The pulse ladder loads LE with 9.6 um of PMOS gate and PCB with 16 um,
+       where the macro has 14.4 and 9.6 um.
+     - minor
+     - The macro's loads in the ladder deck.
+     - Open.
+   * - R19
+     - The first code-0 pulse after code 7 is 0.504 and 0.508 ns against
+       0.488 ns, and no ladder case measures it.
+     - minor
+     - A ladder case for it.
+     - Open.
+   * - R20
+     - The column bench has no data flop and flips D at the falling edge.
+     - minor
+     - A data flop, with D changed only at the clock edge.
+     - Open.
+   * - R21
+     - No row checks unselected word lines in write cycles, a design note on
+       sweep maps with gaps reads as current, and the configurations state
+       reltol 1e-4 where the decks set 1e-3.
+     - minor
+     - An own row, the note and the stated reltol mended.
+     - Open.
+   * - R22
+     - At ss, 0.9 V, -20 C code 1 passes within the simulator's accuracy, so
+       a change of settings can flip the sweep map between 254 and 252.
+     - minor
+     - Keep the bench settings fixed between calibration and sweep, and
+       check any change of settings against the maps at every condition.
+     - The trapezoidal setting was run at all eleven conditions in CI and
+       under a changed march order outside it (README, section 5).

@@ -80,6 +80,16 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **A flipped cell stopped the retention deck.** With a cell that lost its data, a few retention samples stopped on a vanishing timestep at node rwl, which signoff takes as a run with no value. A 1 Tohm shunt on every node and a 10 ps first step let every such run finish. The shunt draws at most 1.3 pA from a high node, so it makes holding harder, and the figures of the unchanged cell did not move.
 
+**Trip sweep that fell back.** The first point of a DC sweep always tries a plain Newton solve, even under `noopiter`. After that failed, gmin stepping on the default solver often failed too, so the sweep fell back to ngspice's slower sequence in 5 of 12 samples at ss, 0.9 V, -20 C, and for one drift sample at sf it found no point at all at 2 of 100 seeds. Seeding the sweep with .nodeset from the start state, and holding the latch nodes low in the DC, both still fell back. The sample now sets `option klu gminfactor=3` after its transient and before the sweep. The sweep then fell back in none of 100 samples at ss, -20 C, none of 36 at the four mismatch conditions and none of the 100 sf seeds, at about 450 Newton iterations, and the transient before it is unchanged. The bench prints `trip_fallback`, so a sample that still needs the slow sequence shows in CI.
+
+**Column sample over its CPU budget.** With breakpoints every 72 ps instead of 36 ps around the read of 0, a sample's transient takes 16% fewer Newton iterations (4812 to 4857 against 3976 to 4113 at ss, -20 C). The read access moves 2 to 5 ps later and the read margin by up to 0.9 mV at ff, 85 C, and at 54 ps every figure stays within 0.4 mV and 3 ps at about 0.5 s more. The nominal code search, 5879 iterations at ss, -20 C, is more than half of a sample, and it stays in every sample, since benches share no results. Reading the models once for the search and the sample in one process would save about 1 s, because the two use different model sections, and was not done. A sample now costs about 23 CPU s at 5.4 us an evaluation, against its budget of 20 s. A 0.4 ns maximum step in the search cut its iterations by 8 to 12% with the same first pass at the four mismatch conditions, but was not checked at the other corners or the drift ends and was not taken.
+
+**Macro run over its CPU budget, trapezoidal integration.** With gear integration the macro run at ss, 0.9 V, -20 C took 103780 Newton iterations and 3233 CPU s, and with the trapezoidal rule 91100 iterations and 2806 CPU s, both with ten to twenty runs on the eight cores (hand runs of the signoff-written deck, side by side, 2026-12-26). Both gave 0 bit errors, 17 calibration cycles, code 2 and sweep map 254. The trapezoidal run reads 0.2% longer in access (3.902 against 3.894 ns), 0.8% higher in energy (1.061 against 1.053 pJ) and 4% lower in leakage (0.0175 against 0.0183 nA a bit), and its stage delays differ by up to 3% (CLK to CLKG 0.798 against 0.823 ns). At tt, 1.2 V it reads 1.313 ns against the 1.28 ns of the gear runs in the landed tree's CI, 2.6% longer, with 1.97 against 1.95 pJ and 0.142 against 0.143 nA a bit. The bench now uses the trapezoidal rule. At 5.4 us an evaluation its 91100 iterations of 3635 MOS come to about 30 CPU-minutes, so the 25-minute budget is still missed.
+
+**Two more cuts of the macro run that did not pay.** On the first 700 ns of the trapezoidal deck at tt, 1.2 V (power-up, reset and the first calibration cycles), the deck as it is took 16850 Newton iterations and 442 CPU s. With vntol = 1e-4 it took 16225 iterations (3.7% fewer) and 445 CPU s. With the 25 kit buffers at the macro's inputs replaced by 2 kohm resistors from the bridges, 100 MOS fewer, it took 16951 iterations and 438 CPU s. Neither is taken: the first saves too little to be worth a change of settings that would have to be run again at every condition, and the second gives the flops edges that no real driver makes for the same saving within the noise of these runs (three runs side by side with about twelve others on the eight cores, 2026-12-26).
+
+**Idle tail kept at its length.** After the checker's done, the standby current at tt, 1.2 V still falls by about 2% every 100 ns at the end of the 640 ns tail, and it reads 0.176, 0.161, 0.152 and 0.147 nA a bit over the 50 ns windows that end 200, 300, 400 and 500 ns after done, against 0.142 nA at the end. A run that stops soon after done would read the leakage up to a quarter high, so the tail keeps its length. It holds about 15% of the run's timepoints, at one or two iterations each. The bench now prints `leak_drift_pct`, the change over the last 100 ns.
+
 ## 3 Calibration logic and checker
 
 **A wasted cycle.** The first checker took a state step on the edge that saw BUSY low and only wrote on the next edge. It now writes on that same edge.
