@@ -39,8 +39,12 @@ LADDER_WAVES = "pulse_ladder_waves.txt"
 
 
 def ladder_deck(header, netlist):
-    """The pulse-ladder deck on the given models and netlist, as signoff would run it."""
-    lines = LADDER.read_text().splitlines()
+    """The pulse-ladder deck on the given models and netlist, as signoff would run it.
+
+    signoff puts the project's root for $ROOT in a deck, and ngspice would
+    take it for a variable of its own and stop, so the same is done here.
+    """
+    lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), LADDER.read_text()).splitlines()
     body = [line for line in lines[1:] if not re.match(r"(?i)^\.include\s+\.\./cells/", line)]
     if len(body) != len(lines) - 3:
         raise column.BenchError("the pulse-ladder deck no longer includes exactly two cells")

@@ -299,3 +299,10 @@ def test_stale_slice_is_found_and_rewritten(tmp_path):
     (tmp_path / "bare.sp").write_text("* no markers\n")
     with pytest.raises(column.BenchError, match="no generated control slice"):
         model_fit.refresh_ladder(tmp_path / "bare.sp", check=True)
+
+
+def test_ladder_deck_takes_the_root_as_signoff_does():
+    # ngspice would read $ROOT as its own variable and stop with an error
+    deck = model_fit.ladder_deck(pathlib.Path("/h.spice"), pathlib.Path("/n.spice"))
+    assert "$ROOT" not in deck and "${ROOT}" not in deck
+    assert f"sh {model_fit.ROOT}/tools/ngspice_cpu.sh" in deck

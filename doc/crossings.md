@@ -108,3 +108,14 @@ The ramp capacitor runs of section 4 were made with the command below, which run
 ```
 make pulse-skew
 ```
+
+## 5 Macro bench with the trapezoidal rule
+
+The macro bench was also run at the two crossings that are not sign-off conditions with the trapezoidal rule in place of gear, as a cut of its CPU time (design notes). These runs used the tree's circuits and the bench's usual march order, and they ran side by side with eleven other macro runs on 2026-12-26. Their figures are given in the table below.
+
+| Crossing | Result | Calibration cycles | Code | Sweep map | Bit errors |
+|---|---|---|---|---|---|
+| fs, 0.9 V, -20 C | ran through calibration, the march and the sweep, then ended in its idle tail to free the cores | 17 | 2 | 254 | 0 |
+| sf, 0.9 V, 85 C | stopped on a vanishing timestep at 2.151 us, at the internal node of the bench's clock buffer | | | | |
+
+The fs crossing, where the gear deck had stopped at 2.231 us, ran through. The sf crossing, where the gear deck had run to its end, stopped. The trapezoidal rule was not taken, and the crossings were not run again with gear on this tree.

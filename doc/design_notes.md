@@ -84,7 +84,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Column sample over its CPU budget.** With breakpoints every 72 ps instead of 36 ps around the read of 0, a sample's transient takes 16% fewer Newton iterations (4812 to 4857 against 3976 to 4113 at ss, -20 C). The read access moves 2 to 5 ps later and the read margin by up to 0.9 mV at ff, 85 C, and at 54 ps every figure stays within 0.4 mV and 3 ps at about 0.5 s more. The nominal code search, 5879 iterations at ss, -20 C, is more than half of a sample, and it stays in every sample, since benches share no results. Reading the models once for the search and the sample in one process would save about 1 s, because the two use different model sections, and was not done. A sample now costs about 23 CPU s at 5.4 us an evaluation, against its budget of 20 s. A 0.4 ns maximum step in the search cut its iterations by 8 to 12% with the same first pass at the four mismatch conditions, but was not checked at the other corners or the drift ends and was not taken.
 
-**Macro run over its CPU budget, trapezoidal integration.** With gear integration the macro run at ss, 0.9 V, -20 C took 103780 Newton iterations and 3233 CPU s, and with the trapezoidal rule 91100 iterations and 2806 CPU s, both with ten to twenty runs on the eight cores (hand runs of the signoff-written deck, side by side, 2026-12-26). Both gave 0 bit errors, 17 calibration cycles, code 2 and sweep map 254. The trapezoidal run reads 0.2% longer in access (3.902 against 3.894 ns), 0.8% higher in energy (1.061 against 1.053 pJ) and 4% lower in leakage (0.0175 against 0.0183 nA a bit), and its stage delays differ by up to 3% (CLK to CLKG 0.798 against 0.823 ns). At tt, 1.2 V it reads 1.313 ns against the 1.28 ns of the gear runs in the landed tree's CI, 2.6% longer, with 1.97 against 1.95 pJ and 0.142 against 0.143 nA a bit. At 5.4 us an evaluation the trapezoidal run's 91100 iterations of 3635 MOS come to about 30 CPU-minutes, and the gear run's 103780 to about 34, against the budget of 25.
+**Macro run over its CPU budget, trapezoidal integration.** With gear integration the macro run at ss, 0.9 V, -20 C took 103780 Newton iterations and 3233 CPU s, and with the trapezoidal rule 91100 iterations and 2806 CPU s, both with ten to twenty runs on the eight cores (hand runs of the signoff-written deck, side by side, 2026-12-26). Both gave 0 bit errors, 17 calibration cycles, code 2 and sweep map 254. The trapezoidal run reads 0.2% longer in access (3.902 against 3.894 ns), 0.8% higher in energy (1.061 against 1.053 pJ) and 4% lower in leakage (0.0175 against 0.0183 nA a bit), and its stage delays differ by up to 3% (CLK to CLKG 0.798 against 0.823 ns). At tt, 1.2 V it reads 1.313 ns against 1.277 ns with gear in the clean-clone CI run of commit 0d5ac57, 2.8% longer, with 1.97 against 1.95 pJ and 0.142 against 0.143 nA a bit. At 5.4 us an evaluation the trapezoidal run's 91100 iterations of 3635 MOS come to about 30 CPU-minutes, and the gear run's 103780 to about 34, against the budget of 25.
 
 The trapezoidal deck was then run with the march words in another order (`make macro-reordered`, word order 10) at all eleven conditions, and with the usual order at the crossings sf, 0.9 V, 85 C and fs, 0.9 V, -20 C (`signoff sim`, 2026-12-26, thirteen runs side by side). Nine ran through calibration, the march and the sweep with 0 bit errors, 17 calibration cycles, code 2 and sweep map 254. Four stopped on a vanishing timestep: sf, 1.32 V at 1.712 us and the sf, 0.9 V, 85 C crossing at 2.151 us, both at the internal node of the bench's clock buffer, ss, 1.32 V at 1.913 us at q15, and tt, 1.2 V at 2.372 us with no node named. The nine were ended in their idle tails to free the cores, so they give no leakage. The trapezoidal rule is therefore not taken, and the bench keeps gear, which ran to the end at all eleven conditions in the CI of the landed tree. Gear was not run under the changed order in this tree. At the review of the second landing it stopped at ff, 1.32 V, 85 C under a changed stimulus and at the fs, 0.9 V, -20 C crossing, so both rules leave the run's completion resting on its step sequence. This is listed in `signoff/pending`.
 
