@@ -108,6 +108,8 @@ def write_deck(path, capacitor, rest, vdd, temp, model, cell):
     bench = (ROOT / "benches" / "pulse_ladder.sp").read_text().splitlines()
     body = []
     for line in bench[1:]:
+        # signoff puts the project's root for $ROOT, and so must this deck
+        line = line.replace("$ROOT", str(ROOT))
         if line.startswith(".include ../cells/kb_control.spice"):
             line = f".include {ROOT / 'cells' / 'kb_control.spice'}"
         elif line.startswith(".include ../cells/kb_wl_pulse.spice"):
