@@ -83,21 +83,22 @@ The findings of the first review are given in the table below.
      - serious
      - The column bench is cut down, the search runs in one ngspice process
        that stops at the first pass, and the budget is 25 s a sample.
-     - column_mc prints ``cpu_s`` (19 to 40 s a sample at ss, -20 C with
-       eight to nine runs on the eight cores, a median of 47.5 s in the
-       sign-off run) and ``code``; goal
+     - column_mc prints ``cpu_s``, the CPU time of its ngspice processes
+       (31 s a sample on average with eight runs on the eight cores in the
+       clean-clone CI run of commit 0d5ac57), and ``code``; goal
        ``code_match_slow`` holds its code equal to the macro's at 0.9 V, ss,
-       -20 C, met (code 2 in both, sign-off run).
+       -20 C, met (code 2 in both). At 5.4 us an evaluation a sample takes
+       about 24.6 s, within the 25 s here and over the 20 s now asked
+       (listed).
    * - DR7
      - The runs came to 700 to 870 core-minutes, and the macro sequence needed
        more cycles than its cap.
      - serious
      - Budgets as recomputed, faults aimed at short benches, every bench
        printing its cycles and CPU seconds, and one timed whole run.
-     - Wall time of the sign-off run recorded in the README (83 minutes on
-       8 cores for commit 5c1e5f4, macro runs 647 CPU-minutes with twelve
-       runs on the cores). Built, but over the 75-minute budget since every
-       macro run now goes to its end (open with R3's CPU time).
+     - Wall time and true CPU time of each bench recorded in the README
+       (95 minutes and 715 CPU-minutes on 8 cores for commit 0d5ac57, the
+       macro runs 476 of them). Built, but over the budgets (open, listed).
    * - DR8
      - The binding stage budgets add to 6.0 ns, so the 5 ns stretch row had no
        budget of its own.
@@ -201,9 +202,9 @@ in the table below with the fix that this tree carries.
        maximum step of 0.25 ns, with KLU as its solver.
      - kb_wl_pulse alone, at ss and sf, -20 C, 0.9 V, passes fourteen cases,
        five of which stopped with a 1 ns step. The macro bench runs to the
-       end at all eleven conditions (README, section 2.2). Mended. Its CPU
-       time, about 50 minutes a run, is still twice its budget of 25 minutes
-       at ss, -20 C, 0.9 V.
+       end at all eleven conditions (README, section 2.1). Mended. Its CPU
+       time, 31 to 38 minutes a run at 5.4 us an evaluation, is over its
+       budget of 25 minutes (open, listed).
    * - R1
      - kb_wl_pulse took CODE straight from the state machine, which changes
        it on the falling edge, so a code-7 pulse at the slow corner finished
@@ -287,7 +288,9 @@ in the table below with the fix that this tree carries.
        whose read of 0 failed at 61 ns, which cut its Newton iterations from
        9580 to 5879 at ss, -20 C. The DC trip sweep's operating point is
        most of the rest.
-     - Open, listed with its figure (19 to 40 CPU s).
+     - Open, listed with its figure (about 24.6 CPU s at 5.4 us an
+       evaluation in the clean-clone CI run of commit 0d5ac57, after the
+       breakpoints moved to 72 ps and the trip sweep's start to KLU).
    * - R11
      - The ladder assumed 0.5 ns from CLK to CLKG, its dummy word line had
        half the load of a real one, kb_macro had no wire on CLKG or the
@@ -360,8 +363,10 @@ is taken in this tree, and the others are listed in ``signoff/pending``.
        with gmin stepping. The pulse ladder runs on a typed-out control
        slice at a 200 ps step, the model bench fits its parameters from
        short block runs, and the faults are aimed at rows with few runs.
-     - README, section 6, from the clean-clone CI run. Partly met: the
-       budgets that are still missed are listed.
+     - README, section 6, from the clean-clone CI run of commit 0d5ac57:
+       95 minutes and 568 CPU-minutes at 5.4 us an evaluation. The pulse
+       ladder, model and fault budgets are met. The macro run, the column
+       sample, the whole run and its wall time are not, and are listed.
    * - R17
      - read_margin_3sigma measures x's switching level, not the read's slack.
      - minor
@@ -397,5 +402,6 @@ is taken in this tree, and the others are listed in ``signoff/pending``.
      - minor
      - Keep the bench settings fixed between calibration and sweep, and
        check any change of settings against the maps at every condition.
-     - The trapezoidal setting was run at all eleven conditions in CI and
-       under a changed march order outside it (README, section 5).
+     - The macro bench keeps gear and its settings. The trapezoidal rule,
+       tried under a changed march order, stopped at four of thirteen runs
+       and was not taken (design notes). Open.

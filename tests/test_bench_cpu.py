@@ -26,7 +26,7 @@ def test_sums_last_figure_of_each_run(tmp_path):
     run_folder(tmp_path / "spec/macro/ss", "run.log", "cpu_s = 60\n")
     run_folder(tmp_path / "spec/column_mc/s1", "command.log", "cpu_s = 30.25\n", deck=False)
     run_folder(tmp_path / "faults/slip/spec/pulse_ladder/ss", "run.log", "cpu_s = 40\n")
-    rows = {name: (runs, sum(seconds), lost) for name, runs, seconds, lost in bench_cpu.bench_rows(tmp_path)}
+    rows = {name: (runs, sum(seconds), len(lost)) for name, runs, seconds, lost in bench_cpu.bench_rows(tmp_path)}
     assert rows["macro"] == (2, 180.0, 0)
     assert rows["column_mc"] == (1, 30.25, 0)
     assert rows["fault slip"] == (1, 40.0, 0)
@@ -43,7 +43,7 @@ def test_deck_without_figure_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["bench_cpu.py", str(tmp_path)])
     with pytest.raises(SystemExit) as stop:
         bench_cpu.main()
-    assert "printed no cpu_s" in str(stop.value)
+    assert "printed no cpu_s: spec/macro/tt" in str(stop.value)
 
 
 def test_scale_column(tmp_path, monkeypatch, capsys):

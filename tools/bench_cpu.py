@@ -37,7 +37,8 @@ def run_cpu(folder):
 
 def summary(name, runs):
     values = [run_cpu(run) for run in runs]
-    return name, len(runs), [value for value in values if isinstance(value, float)], values.count("missing")
+    lost = [run for run, value in zip(runs, values) if value == "missing"]
+    return name, len(runs), [value for value in values if isinstance(value, float)], lost
 
 
 def bench_rows(top):
@@ -62,7 +63,7 @@ def main():
     scale = REFERENCE_US / arguments.scale if arguments.scale else None
     print("| Bench | Runs | Runs with cpu_s | CPU-minutes |" + (f" At {REFERENCE_US} us an evaluation |" if scale else ""))
     print("|---|---|---|---|" + ("---|" if scale else ""))
-    total, missing = 0.0, 0
+    total, missing = 0.0, []
     for name, runs, seconds, lost in bench_rows(top):
         minutes = sum(seconds) / 60
         total += minutes
@@ -71,7 +72,8 @@ def main():
         print(f"| {name} | {runs} | {len(seconds)} | {shown} |" + (f" {minutes * scale:.1f} |" if scale else ""))
     print(f"| all | | | {total:.1f} |" + (f" {total * scale:.1f} |" if scale else ""))
     if missing:
-        sys.exit(f"bench_cpu: {missing} runs hold a deck but printed no cpu_s")
+        sys.exit(f"bench_cpu: {len(missing)} runs hold a deck but printed no cpu_s: "
+                 + ", ".join(str(run.relative_to(top)) for run in missing))
 
 
 if __name__ == "__main__":
