@@ -72,7 +72,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **CPU time read from the wall clock.** ngspice 45 prints "Total analysis time" as elapsed time, so two copies of one deck sharing a core each printed 142 s with 53 s of user time, and every CPU figure taken with more runs than cores read about 1.5 times too high. Every bench now prints `cpu_s` as the user plus system time of its own ngspice processes. The decks call `tools/ngspice_cpu.sh`, which reads the ngspice process's record in /proc, and the command benches take getrusage of their finished children. An awk line typed into a deck's control block printed nothing, because ngspice expands `$` and strips quotes in control lines, so the script holds the awk program.
 
-**Eight runs on eight cores do the work of about five.** The fixed ring oscillator of `tools/psp_speed.py` took 4.60 us a device evaluation with the machine otherwise idle, and 7.40 us with about ten runs on the eight cores (2026-12-26). The cores of this machine slow each other down when all are busy, so a sign-off run's wall time follows its CPU time at about five runs' speed, whatever the number of jobs.
+**Eight runs on eight cores do the work of about five.** The fixed ring oscillator of `tools/psp_speed.py` took 4.60 us a device evaluation with the machine otherwise idle, and 7.40 us with about ten runs on the eight cores (2026-12-26). In the CI run of commit 0d5ac57 it read 4.86 us before the runs began, and the macro runs, eight at a time, took 6.7 to 6.9 us an evaluation. The cores of this machine slow each other down when all are busy, so a sign-off run's wall time follows its CPU time at about five runs' speed, whatever the number of jobs.
 
 **Pulse ladder over its CPU budget.** The ladder deck took 123 to 228 CPU s a condition with the whole of kb_control and a 40 ps maximum step. The 20 address and data flops, which hold D at 0 through the run, are now one copy of the flop with each kit device at m = 20, typed out with the rest of the control slice by `kondor/model_fit.py` from `cells/kb_control.spice` (a test fails when the two differ), and the maximum step is 200 ps. The deck then takes 34 to 55 CPU s, and every ladder row is still met. The figures moved by at most 0.13% for the widths, 0.125 percentage points for the steps and 1.0% for `wl_to_pcb_ps`, which has 440 ps of margin. The steps move by similar amounts between 38 and 40 ps on the old deck, so they carry that much numerical noise at any step. Tried and dropped: the idle flops as clock-gated devices tied to the rails, which lost their clock feedthrough and moved `re_to_pulse_ps` by 0.8%, a 100 ps and a 500 ps step, and trtol = 1. At 40 ps the slice alone took 49 to 79 CPU s.
 
@@ -91,6 +91,10 @@ The trapezoidal deck was then run with the march words in another order (`make m
 **Two more cuts of the macro run that did not pay.** On the first 700 ns of the trapezoidal deck at tt, 1.2 V (power-up, reset and the first calibration cycles), the deck took 16850 Newton iterations and 442 CPU s. With vntol = 1e-4 it took 16225 iterations (3.7% fewer) and 445 CPU s. With the 25 kit buffers at the macro's inputs replaced by 2 kohm resistors from the bridges, 100 MOS fewer, it took 16951 iterations and 438 CPU s. Neither is taken. The first saves too little to be worth a change of settings that would have to be run again at every condition, and the second saves nothing beyond the noise of these runs (three runs side by side with about twelve others on the eight cores, 2026-12-26).
 
 **Idle tail kept at its length.** After the checker's done, the standby current at tt, 1.2 V still falls by about 2% every 100 ns at the end of the 640 ns tail, and it reads 0.176, 0.161, 0.152 and 0.147 nA a bit over the 50 ns windows that end 200, 300, 400 and 500 ns after done, against 0.142 nA at the end. A run that stops soon after done would read the leakage up to a quarter high, so the tail keeps its length. It holds about 15% of the run's timepoints, at one or two iterations each. The bench now prints `leak_drift_pct`, the change over the last 100 ns.
+
+**A deck read by a command bench kept `$ROOT`.** The model bench runs the pulse-ladder deck itself, and the deck's CPU line names `$ROOT/tools/ngspice_cpu.sh`. signoff puts the project's root there for a deck bench, but the model bench read the file as it is, and ngspice takes `$ROOT` for a variable of its own and stops with an error. It was found before the model bench ran in the CI run of commit 0d5ac57, and the bench now makes the same substitution, with a test.
+
+**Pending rows left in after their part was built.** The CI run of commit 0d5ac57 met every row and caught every planted fault, yet ended in SIGNOFF FAIL, because `signoff/pending` still named model_agreement and logic_bench, under which nothing failed any more. The pending list is now written from that run.
 
 ## 3 Calibration logic and checker
 
