@@ -84,11 +84,11 @@ The findings of the first review are given in the table below.
      - The column bench is cut down, the search runs in one ngspice process
        that stops at the first pass, and the budget is 25 s a sample.
      - column_mc prints ``cpu_s``, the CPU time of its ngspice processes
-       (31 s a sample on average with eight runs on the eight cores in the
+       (30.3 s a sample on average with eight runs on the eight cores in the
        clean-clone CI run of commit 0d5ac57), and ``code``; goal
        ``code_match_slow`` holds its code equal to the macro's at 0.9 V, ss,
        -20 C, met (code 2 in both). At 5.4 us an evaluation a sample takes
-       about 24.6 s, within the 25 s here and over the 20 s now asked
+       about 24.1 s, within the 25 s here and over the 20 s now asked
        (listed).
    * - DR7
      - The runs came to 700 to 870 core-minutes, and the macro sequence needed
@@ -288,7 +288,7 @@ in the table below with the fix that this tree carries.
        whose read of 0 failed at 61 ns, which cut its Newton iterations from
        9580 to 5879 at ss, -20 C. The DC trip sweep's operating point is
        most of the rest.
-     - Open, listed with its figure (about 24.6 CPU s at 5.4 us an
+     - Open, listed with its figure (about 24.1 CPU s at 5.4 us an
        evaluation in the clean-clone CI run of commit 0d5ac57, after the
        breakpoints moved to 72 ps and the trip sweep's start to KLU).
    * - R11

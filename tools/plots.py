@@ -160,7 +160,7 @@ WIDTH_TICKS = (0.3, 0.5, 0.7, 1, 2, 3, 5, 7, 10)
 
 def new_figure(run, height=5.0):
     fig, axes = plt.subplots(figsize=(8.0, height), dpi=100)
-    fig.text(0.01, 0.01, run, fontsize=8, color="dimgray")
+    fig.text(0.01, 0.01, f"{run}, drawn by tools/plots.py", fontsize=8, color="dimgray")
     return fig, axes
 
 
@@ -216,9 +216,9 @@ def plot_access(runs, model, run, path):
     axes.set_xticklabels([entry["label"] for entry in runs], rotation=40, ha="right", fontsize=8)
     axes.set_ylim(0, limit + 1)
     axes.set_ylabel("read access, CLK to Q (ns)")
-    axes.set_title("Read access after calibration, macro bench")
+    axes.set_title("Read access after calibration, macro bench, schematic column")
     if model:
-        axes.legend(handles=[Patch(facecolor="lightgray", label="macro, schematic"),
+        axes.legend(handles=[Patch(facecolor="lightgray", label="macro, schematic column"),
                              Patch(facecolor="white", edgecolor="black", hatch="//", label="model")],
                     fontsize=8, loc="upper left")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
@@ -239,7 +239,7 @@ def plot_sweep(runs, run, path):
     axes.set_xlabel("CODE (black box: code chosen by calibration)")
     axes.set_yticks(range(len(runs)))
     axes.set_yticklabels([f"{entry['label']}  map {entry['sweep_map']}" for entry in runs], fontsize=8)
-    axes.set_title("Sweep map after the march, macro bench")
+    axes.set_title("Sweep map after the march, macro bench, schematic column")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     save(fig, path)
 

@@ -185,4 +185,4 @@ The true CPU time of each bench over the run is given in the table below, summed
 | logic_reset, logic_tests, fault fsm_no_guard | 1 each | no ngspice run | |
 | all | | 715.1 | 567.8 |
 
-Against the budgets, the pulse ladder takes 33 to 41 CPU s a condition (at most 60), the model bench 77 to 88 CPU s a corner (at most 120), and the planted faults 7.6 CPU-minutes together (at most 15). A macro run takes 96231 to 115165 Newton iterations, 31 to 38 CPU-minutes at 5.4 us an evaluation, against its budget of 25, and a column sample about 24.6 CPU s against 20. The whole run is 568 CPU-minutes at 5.4 us an evaluation against 450, and its wall time is 95 minutes against 60. These three misses are listed in `signoff/pending`, and the attempts on them are in the design notes.
+Against the budgets, the pulse ladder takes 33 to 41 CPU s a condition (at most 60), the model bench 77 to 88 CPU s a corner (at most 120), and the planted faults 7.6 CPU-minutes together (at most 15). A macro run takes 96231 to 115165 Newton iterations, 31 to 38 CPU-minutes at 5.4 us an evaluation, against its budget of 25, and a column sample about 24.1 CPU s against 20. The whole run is 568 CPU-minutes at 5.4 us an evaluation against 450, and its wall time is 95 minutes against 60. These three misses are listed in `signoff/pending`, and the attempts on them are in the design notes.

@@ -82,7 +82,7 @@ Each note records a failure met while designing the macro, with its cause and th
 
 **Trip sweep that fell back.** The first point of a DC sweep always tries a plain Newton solve, even under `noopiter`. After that failed, gmin stepping on the default solver often failed too, so the sweep fell back to ngspice's slower sequence in 5 of 12 samples at ss, 0.9 V, -20 C, and for one drift sample at sf it found no point at all at 2 of 100 seeds. Seeding the sweep with .nodeset from the start state, and holding the latch nodes low in the DC, both still fell back. The sample now sets `option klu gminfactor=3` after its transient and before the sweep. The sweep then fell back in none of 100 samples at ss, -20 C, none of 36 at the four mismatch conditions and none of the 100 sf seeds, at about 450 Newton iterations, and the transient before it is unchanged. The bench prints `trip_fallback`, so a sample that still needs the slow sequence shows in CI.
 
-**Column sample over its CPU budget.** With breakpoints every 72 ps instead of 36 ps around the read of 0, a sample's transient takes 16% fewer Newton iterations (4812 to 4857 against 3976 to 4113 at ss, -20 C). The read access moves 2 to 5 ps later and the read margin by up to 0.9 mV at ff, 85 C, and at 54 ps every figure stays within 0.4 mV and 3 ps at about 0.5 s more. The nominal code search, 5879 iterations at ss, -20 C, is more than half of a sample, and it stays in every sample, since benches share no results. Reading the models once for the search and the sample in one process would save about 1 s, because the two use different model sections, and was not done. A sample now costs about 23 CPU s at 5.4 us an evaluation, against its budget of 20 s. A 0.4 ns maximum step in the search cut its iterations by 8 to 12% with the same first pass at the four mismatch conditions, but was not checked at the other corners or the drift ends and was not taken.
+**Column sample over its CPU budget.** With breakpoints every 72 ps instead of 36 ps around the read of 0, a sample's transient takes 16% fewer Newton iterations (4812 to 4857 against 3976 to 4113 at ss, -20 C). The read access moves 2 to 5 ps later and the read margin by up to 0.9 mV at ff, 85 C, and at 54 ps every figure stays within 0.4 mV and 3 ps at about 0.5 s more. The nominal code search, 5879 iterations at ss, -20 C, is more than half of a sample, and it stays in every sample, since benches share no results. Reading the models once for the search and the sample in one process would save about 1 s, because the two use different model sections, and was not done. A sample took 30.3 CPU s on average in the CI run of commit 0d5ac57 with eight runs on the eight cores, about 24.1 s at 5.4 us an evaluation, against its budget of 20 s. A 0.4 ns maximum step in the search cut its iterations by 8 to 12% with the same first pass at the four mismatch conditions, but was not checked at the other corners or the drift ends and was not taken.
 
 **Macro run over its CPU budget, trapezoidal integration.** With gear integration the macro run at ss, 0.9 V, -20 C took 103780 Newton iterations and 3233 CPU s, and with the trapezoidal rule 91100 iterations and 2806 CPU s, both with ten to twenty runs on the eight cores (hand runs of the signoff-written deck, side by side, 2026-12-26). Both gave 0 bit errors, 17 calibration cycles, code 2 and sweep map 254. The trapezoidal run reads 0.2% longer in access (3.902 against 3.894 ns), 0.8% higher in energy (1.061 against 1.053 pJ) and 4% lower in leakage (0.0175 against 0.0183 nA a bit), and its stage delays differ by up to 3% (CLK to CLKG 0.798 against 0.823 ns). At tt, 1.2 V it reads 1.313 ns against 1.277 ns with gear in the clean-clone CI run of commit 0d5ac57, 2.8% longer, with 1.97 against 1.95 pJ and 0.142 against 0.143 nA a bit. At 5.4 us an evaluation the trapezoidal run's 91100 iterations of 3635 MOS come to about 30 CPU-minutes, and the gear run's 103780 to about 34, against the budget of 25.
 
@@ -90,7 +90,7 @@ The trapezoidal deck was then run with the march words in another order (`make m
 
 **Two more cuts of the macro run that did not pay.** On the first 700 ns of the trapezoidal deck at tt, 1.2 V (power-up, reset and the first calibration cycles), the deck took 16850 Newton iterations and 442 CPU s. With vntol = 1e-4 it took 16225 iterations (3.7% fewer) and 445 CPU s. With the 25 kit buffers at the macro's inputs replaced by 2 kohm resistors from the bridges, 100 MOS fewer, it took 16951 iterations and 438 CPU s. Neither is taken. The first saves too little to be worth a change of settings that would have to be run again at every condition, and the second saves nothing beyond the noise of these runs (three runs side by side with about twelve others on the eight cores, 2026-12-26).
 
-**Idle tail kept at its length.** After the checker's done, the standby current at tt, 1.2 V still falls by about 2% every 100 ns at the end of the 640 ns tail, and it reads 0.176, 0.161, 0.152 and 0.147 nA a bit over the 50 ns windows that end 200, 300, 400 and 500 ns after done, against 0.142 nA at the end. A run that stops soon after done would read the leakage up to a quarter high, so the tail keeps its length. It holds about 15% of the run's timepoints, at one or two iterations each. The bench now prints `leak_drift_pct`, the change over the last 100 ns.
+**Idle tail kept at its length.** After the checker's done, the standby current at tt, 1.2 V still falls by about 2% every 100 ns at the end of the 640 ns tail, and it reads 0.176, 0.161, 0.152 and 0.147 nA a bit over the 50 ns windows that end 200, 300, 400 and 500 ns after done, against 0.142 nA at the end. A run that stops soon after done would read the leakage up to a quarter high, so the tail keeps its length. It holds about 15% of the run's timepoints, at one or two iterations each. The bench now prints `leak_drift_pct`, the change over the last 100 ns. In the CI run of commit 0d5ac57 it was 2.3% at tt, 1.2 V and up to 6.6% at the cold conditions (ss, 0.9 V, -20 C), where the current is a hundredth of the hot corners', and below 0.2% at 85 C, so the cold and typical leakage figures read a few percent high.
 
 **A deck read by a command bench kept `$ROOT`.** The model bench runs the pulse-ladder deck itself, and the deck's CPU line names `$ROOT/tools/ngspice_cpu.sh`. signoff puts the project's root there for a deck bench, but the model bench read the file as it is, and ngspice takes `$ROOT` for a variable of its own and stops with an error. It was found before the model bench ran in the CI run of commit 0d5ac57, and the bench now makes the same substitution, with a test.
 
