@@ -54,11 +54,12 @@ netlists-check:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The macro run takes about half an hour of one core. Its checker prints a
-# progress line every ten cycles, and the last one is shown every 30 s.
+# The macro rows of the typical corner run at 1.2, 0.9 and 1.32 V, side by
+# side, about 40 CPU-minutes each. The checker prints a progress line every
+# ten cycles, and the last one is shown every 30 s.
 macro-tt: all
-	@echo "macro bench at tt, 1.2 V, 27 C: power-up, calibration, march and sweep, at most 140 cycles,"
-	@echo "about 30 CPU-minutes on one core; logs in build/macro-tt"
+	@echo "macro bench at tt, 27 C, at 1.2, 0.9 and 1.32 V side by side: power-up, calibration, march and sweep,"
+	@echo "at most 140 cycles, about 40 CPU-minutes a run and 45 minutes in all; logs in build/macro-tt"
 	@signoff sim $(CONFIG) macro --corner tt --out build/macro-tt > build/macro-tt.log 2>&1 & run=$$!; \
 	    shown=; while kill -0 $$run 2>/dev/null; do sleep 30; \
 	        last=$$(grep -h '^progress' build/macro-tt/spec/macro/*/run.log 2>/dev/null | tail -n 1); \
