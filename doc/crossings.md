@@ -33,10 +33,10 @@ The crossings were run twice. The first runs were made on the tree before the co
 | drift | ff (process only) | codes 2 and 2, 0 failures, worst read margin 215.1 mV, LE slack 94 ps | drift_failures met |
 | drift | sf (process only) | codes 2 and 2, 0 failures, worst read margin 223.5 mV, LE slack 139 ps | drift_failures met |
 | drift | fs (process only) | codes 2 and 2, 0 failures, worst read margin 181.6 mV, LE slack 108 ps | drift_failures met |
-| macro | ss, 1.32 V, -20 C | 0 bit errors, 17 calibration cycles, code 2, sweep map 254, code error 0, read access 1.236 ns, access energy 2.36 pJ, Q changes in writes 0, highest WWL in reads 0.83%, 2342 CPU s | every row met |
-| macro | ff, 0.9 V, 85 C | 0 bit errors, 17 cycles, code 2, map 254, code error 0, read access 1.898 ns, access energy 1.11 pJ, Q changes 0, highest WWL 1.2%, leakage 4.78 nA a bit, 1968 CPU s | standby_leakage missed (written for tt, 1.2 V), all others met |
-| macro | sf, 0.9 V, 85 C | 0 bit errors, 17 cycles, code 2, map 254, code error 0, read access 2.613 ns, access energy 1.09 pJ, Q changes 0, highest WWL 0.92%, leakage 0.95 nA a bit, 2059 CPU s | every row met |
-| macro | fs, 0.9 V, -20 C | stopped on a vanishing timestep at 2.231 us, 1773 CPU s, no figure | no row measured |
+| macro | ss, 1.32 V, -20 C | 0 bit errors, 17 calibration cycles, code 2, sweep map 254, code error 0, read access 1.236 ns, access energy 2.36 pJ, Q changes in writes 0, highest WWL in reads 0.83%, 2342 s of ngspice analysis time (elapsed, not CPU time) | every row met |
+| macro | ff, 0.9 V, 85 C | 0 bit errors, 17 cycles, code 2, map 254, code error 0, read access 1.898 ns, access energy 1.11 pJ, Q changes 0, highest WWL 1.2%, leakage 4.78 nA a bit, 1968 s of ngspice analysis time (elapsed, not CPU time) | standby_leakage missed (written for tt, 1.2 V), all others met |
+| macro | sf, 0.9 V, 85 C | 0 bit errors, 17 cycles, code 2, map 254, code error 0, read access 2.613 ns, access energy 1.09 pJ, Q changes 0, highest WWL 0.92%, leakage 0.95 nA a bit, 2059 s of ngspice analysis time (elapsed, not CPU time) | every row met |
+| macro | fs, 0.9 V, -20 C | stopped on a vanishing timestep at 2.231 us, 1773 s of ngspice analysis time (elapsed, not CPU time), no figure | no row measured |
 | retention | each of the four, first runs | 0 bits lost at 0.55 and 0.45 V standby (2 samples each), hold margin 550 and 450 mV | retention and retention_045 (stretch) met |
 
 The drift bench keeps only the process of its corner and replaces the supply and temperature by the two ends of the range (85 C at 1.32 V and -20 C at 0.9 V). Its four runs therefore show each process between those two ends, and the supply and temperature of the crossing have no effect on them. Its first run at ff stopped, because the judged read of 1 ran to 101 ns and took in the next access's LE, which at 85 C and 1.32 V falls before then. Each read is now judged within its own clock period. The LE slack of the drift bench, 94 ps at ff, is below the 100 ps that the column bench's le_slack row asks in every sample, and the drift bench has no row on it.
